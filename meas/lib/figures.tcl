@@ -1,0 +1,397 @@
+# The figures: tone gains, second-order low-pass fit and its -3 dB point, HD3, band
+# noise and dynamic range, clock spur, phase margin, temperature coefficient.
+# Complex numbers are {re im} pairs.
+
+namespace eval ::tunella::meas {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ---- complex arithmetic ----------------------------------------------------------------
+
+proc ::tunella::meas::cabs {z} {
+    lassign $z a b
+    return [expr {hypot($a, $b)}]
+}
+
+# Argument in radians, (-pi, pi].
+proc ::tunella::meas::carg {z} {
+    lassign $z a b
+    return [expr {atan2($b, $a)}]
+}
+
+proc ::tunella::meas::cmul {z w} {
+    lassign $z a b
+    lassign $w c d
+    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
+}
+
+proc ::tunella::meas::cdiv {z w} {
+    lassign $z a b
+    lassign $w c d
+    set m [expr {$c * $c + $d * $d}]
+    if {$m == 0} {
+        error "complex division by zero"
+    }
+    return [list [expr {($a * $c + $b * $d) / $m}] [expr {($b * $c - $a * $d) / $m}]]
+}
+
+proc ::tunella::meas::csub {z w} {
+    lassign $z a b
+    lassign $w c d
+    return [list [expr {$a - $c}] [expr {$b - $d}]]
+}
+
+proc ::tunella::meas::db {ratio} {
+    if {!($ratio > 0)} {
+        error "cannot take the decibels of $ratio"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# ---- tone gains --------------------------------------------------------------------------
+
+# Complex out/in ratio at each tone, from uniform samples (step dt) of input and output
+# over a coherent window. An input tone under 1e-6 of the largest is an error.
+proc ::tunella::meas::tone_gains {vin vout dt tones} {
+    set xin [lmap f $tones {dft1 $vin $dt $f}]
+    set xout [lmap f $tones {dft1 $vout $dt $f}]
+    set biggest [tcl::mathfunc::max {*}[lmap z $xin {cabs $z}]]
+    set gains {}
+    foreach f $tones zi $xin zo $xout {
+        if {!([cabs $zi] > 1e-6 * $biggest) || $biggest == 0} {
+            error "the input holds no tone at [Sec $f] Hz"
+        }
+        lappend gains [cdiv $zo $zi]
+    }
+    return $gains
+}
+
+# ---- second-order low-pass fit -------------------------------------------------------
+
+# Solves the square system A x = b by Gaussian elimination with partial pivoting.
+proc ::tunella::meas::Solve {A b} {
+    set n [llength $b]
+    set scale 0.0
+    foreach row $A {
+        foreach v $row {
+            set scale [expr {max($scale, abs($v))}]
+        }
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $A $r $c]) > abs([lindex $A $p $c])} {
+                set p $r
+            }
+        }
+        if {!(abs([lindex $A $p $c]) > 1e-13 * $scale)} {
+            error "the fit is singular: the tones do not determine it"
+        }
+        if {$p != $c} {
+            set tmp [lindex $A $c]
+            lset A $c [lindex $A $p]
+            lset A $p $tmp
+            set tmp [lindex $b $c]
+            lset b $c [lindex $b $p]
+            lset b $p $tmp
+        }
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            set m [expr {[lindex $A $r $c] / [lindex $A $c $c]}]
+            for {set k $c} {$k < $n} {incr k} {
+                lset A $r $k [expr {[lindex $A $r $k] - $m * [lindex $A $c $k]}]
+            }
+            lset b $r [expr {[lindex $b $r] - $m * [lindex $b $c]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+        set s [lindex $b $r]
+        for {set k [expr {$r + 1}]} {$k < $n} {incr k} {
+            set s [expr {$s - [lindex $A $r $k] * [lindex $x $k]}]
+        }
+        lset x $r [expr {$s / [lindex $A $r $r]}]
+    }
+    return $x
+}
+
+# Real least squares: rows of the design matrix M and targets y; returns x.
+proc ::tunella::meas::LeastSquares {M y} {
+    set n [llength [lindex $M 0]]
+    set A {}
+    set b {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} {
+            set s 0.0
+            foreach r $M {
+                set s [expr {$s + [lindex $r $i] * [lindex $r $j]}]
+            }
+            lappend row $s
+        }
+        lappend A $row
+        set s 0.0
+        foreach r $M v $y {
+            set s [expr {$s + [lindex $r $i] * $v}]
+        }
+        lappend b $s
+    }
+    return [Solve $A $b]
+}
+
+# fit_lp2 freqs gains -> dict h0 f0 q fc a b c err
+# H(s) = H0*w0^2/(s^2 + s*w0/Q + w0^2), so 1/H(jw) = (c - a*w^2) + j*b*w with
+# a = 1/(H0*w0^2), b = 1/(H0*w0*Q), c = 1/H0: linear in a, b, c. The real and imaginary
+# parts of 1/H at each tone are the rows of a real least-squares problem, each weighted
+# by |H| so that every tone counts by its relative error. A non-positive coefficient
+# is no low-pass: the fit is rejected. err is the largest |H_fit/H - 1| over the tones.
+proc ::tunella::meas::fit_lp2 {freqs gains} {
+    variable pi
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $gains]} {
+        error "the fit needs at least two tones with a gain each"
+    }
+    # Frequencies in units of the largest tone keep the system well scaled.
+    set wref [expr {2.0 * $pi * [tcl::mathfunc::max {*}$freqs]}]
+    set M {}
+    set y {}
+    foreach f $freqs h $gains {
+        if {!($f > 0)} {
+            error "tone frequency $f is not positive"
+        }
+        set x [expr {2.0 * $pi * $f / $wref}]
+        set weight [cabs $h]
+        lassign [cdiv {1.0 0.0} $h] yr yi
+        # unknowns: a*wref^2, b*wref, c
+        lappend M [list [expr {-$weight * $x * $x}] 0.0 $weight]
+        lappend y [expr {$weight * $yr}]
+        lappend M [list 0.0 [expr {$weight * $x}] 0.0]
+        lappend y [expr {$weight * $yi}]
+    }
+    lassign [LeastSquares $M $y] an bn c
+    set a [expr {$an / ($wref * $wref)}]
+    set b [expr {$bn / $wref}]
+    foreach {name value} [list a $a b $b c $c] {
+        if {!($value > 0)} {
+            error "the fit is rejected: coefficient $name of 1/H is [format %.4g $value],\
+                    not positive, so the tone gains are no second-order low-pass"
+        }
+    }
+    set w0 [expr {sqrt($c / $a)}]
+    set err 0.0
+    foreach f $freqs h $gains {
+        set w [expr {2.0 * $pi * $f}]
+        set fit [cdiv {1.0 0.0} [list [expr {$c - $a * $w * $w}] [expr {$b * $w}]]]
+        set err [expr {max($err, [cabs [csub [cdiv $fit $h] {1.0 0.0}]])}]
+    }
+    return [dict create h0 [expr {1.0 / $c}] f0 [expr {$w0 / (2.0 * $pi)}] \
+            q [expr {sqrt($a * $c) / $b}] fc [f3db_lp2 $a $b $c] a $a b $b c $c err $err]
+}
+
+# Exact -3 dB frequency of 1/H = a*s^2 + b*s + c: |H(jw)|^2 = H0^2/2 with H0 = 1/c gives,
+# in x = w^2, a^2*x^2 + (b^2 - 2*a*c)*x - c^2 = 0. The product of its roots is negative,
+# so it has exactly one positive root, for any Q and any corner.
+proc ::tunella::meas::f3db_lp2 {a b c} {
+    variable pi
+    set B [expr {$b * $b - 2.0 * $a * $c}]
+    set disc [expr {sqrt($B * $B + 4.0 * $a * $a * $c * $c)}]
+    if {$B >= 0} {
+        set x [expr {2.0 * $c * $c / ($B + $disc)}]
+    } else {
+        set x [expr {($disc - $B) / (2.0 * $a * $a)}]
+    }
+    return [expr {sqrt($x) / (2.0 * $pi)}]
+}
+
+# ---- distortion, spur -----------------------------------------------------------------
+
+# hd3 y dt f1 -> dict h1 h3 hd3_dbc: peak amplitudes at f1 and 3*f1 from single-bin DFTs.
+proc ::tunella::meas::hd3 {y dt f1} {
+    set h1 [cabs [dft1 $y $dt $f1]]
+    set h3 [cabs [dft1 $y $dt [expr {3.0 * $f1}]]]
+    if {!($h1 > 0)} {
+        error "no fundamental at [Sec $f1] Hz"
+    }
+    if {!($h3 > 0)} {
+        error "the third harmonic is exactly zero: HD3 is undefined"
+    }
+    return [dict create h1 $h1 h3 $h3 hd3_dbc [db [expr {$h1 / $h3}]]]
+}
+
+# spur y dt clock harmonics -> dict amp k: the largest tone at k*clock, k = 1..harmonics.
+proc ::tunella::meas::spur {y dt clock harmonics} {
+    if {![string is entier -strict $harmonics] || $harmonics < 1} {
+        error "harmonics must be a positive integer, not $harmonics"
+    }
+    set best -1.0
+    set which 0
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        set amp [cabs [dft1 $y $dt [expr {$k * $clock}]]]
+        if {$amp > $best} {
+            set best $amp
+            set which $k
+        }
+    }
+    return [dict create amp $best k $which]
+}
+
+# ---- noise -------------------------------------------------------------------------------
+
+# RMS of a noise density s (V/sqrt(Hz)) at frequencies f over [f1, f2]: the integral of
+# s^2. Between two points s^2 is a power law of f (a straight line in log-log), which is
+# exact for white, 1/f and f^2 segments; where a point is zero the power is taken linear
+# in log f instead. The band must lie inside the swept frequencies.
+proc ::tunella::meas::noise_rms {f s f1 f2} {
+    set n [llength $f]
+    if {$n < 2 || [llength $s] != $n} {
+        error "noise spectrum of [llength $f] frequencies and [llength $s] densities"
+    }
+    if {!($f1 > 0 && $f2 > $f1)} {
+        error "noise band \[$f1, $f2\] Hz is empty or not positive"
+    }
+    set prev 0.0
+    foreach x $f v $s {
+        if {!($x > $prev)} {
+            error "noise frequencies must be positive and rising ($x Hz after $prev Hz)"
+        }
+        if {$v < 0} {
+            error "negative noise density $v"
+        }
+        set prev $x
+    }
+    set lo [lindex $f 0]
+    set hi [lindex $f end]
+    if {$f1 < $lo * (1 - 1e-9) || $f2 > $hi * (1 + 1e-9)} {
+        error "noise band \[[Sec $f1], [Sec $f2]\] Hz lies outside the spectrum\
+                \[[Sec $lo], [Sec $hi]\] Hz"
+    }
+    set total 0.0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set fa [lindex $f $i]
+        set fb [lindex $f [expr {$i + 1}]]
+        set ua [expr {max($fa, $f1)}]
+        set ub [expr {min($fb, $f2)}]
+        if {$ub <= $ua} continue
+        set pa [expr {[lindex $s $i] ** 2}]
+        set pb [expr {[lindex $s [expr {$i + 1}]] ** 2}]
+        set span [expr {log($fb / $fa)}]
+        if {$pa > 0 && $pb > 0} {
+            set k [expr {log($pb / $pa) / $span}]
+            if {abs($k + 1) < 1e-9} {
+                set part [expr {$pa * $fa * log($ub / $ua)}]
+            } else {
+                set part [expr {$pa * $fa / ($k + 1)
+                        * (($ub / $fa) ** ($k + 1) - ($ua / $fa) ** ($k + 1))}]
+            }
+        } else {
+            # p(f) = pa + m*ln(f/fa): integral of ln(f/fa) df is f*(ln(f/fa) - 1).
+            set m [expr {($pb - $pa) / $span}]
+            set part [expr {$pa * ($ub - $ua) + $m * ($ub * (log($ub / $fa) - 1)
+                    - $ua * (log($ua / $fa) - 1))}]
+        }
+        set total [expr {$total + $part}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# Dynamic range: a sine of peak vin_pk at the input, gain |H|, against vn rms of noise.
+proc ::tunella::meas::dynamic_range {vin_pk gain vn} {
+    if {!($vn > 0)} {
+        error "output noise is $vn: no dynamic range"
+    }
+    return [db [expr {$vin_pk / sqrt(2.0) * $gain / $vn}]]
+}
+
+# |H| at frequency fx from a swept complex ratio: the swept point itself, or |H|
+# interpolated in log-log between its neighbours.
+proc ::tunella::meas::gain_at {f h fx} {
+    set n [llength $f]
+    if {$fx < [lindex $f 0] * (1 - 1e-9) || $fx > [lindex $f end] * (1 + 1e-9)} {
+        error "[Sec $fx] Hz lies outside the sweep \[[Sec [lindex $f 0]], [Sec [lindex $f end]]\] Hz"
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        if {abs([lindex $f $i] - $fx) <= 1e-9 * $fx} {
+            return [cabs [lindex $h $i]]
+        }
+    }
+    set i [locate $f $fx]
+    set fa [lindex $f $i]
+    set fb [lindex $f [expr {$i + 1}]]
+    set ga [cabs [lindex $h $i]]
+    set gb [cabs [lindex $h [expr {$i + 1}]]]
+    if {!($ga > 0 && $gb > 0 && $fa > 0)} {
+        error "cannot interpolate |H| at [Sec $fx] Hz: zero gain or frequency beside it"
+    }
+    set u [expr {log($fx / $fa) / log($fb / $fa)}]
+    return [expr {exp(log($ga) + $u * (log($gb) - log($ga)))}]
+}
+
+# ---- stability -------------------------------------------------------------------------
+
+# phase_margin f T -> dict pm fc reason. T is the loop gain, complex at each frequency,
+# defined so that a negative-feedback loop has T(0) real and positive. T(0) is its value
+# at the lowest swept frequency. If |T(0)| <= 1 or Re T(0) <= 0 the loop has no margin:
+# pm is -180. Otherwise the phase is unwrapped from there upward, and
+# pm = 180 + phase(T) at the first frequency where |T| falls to 1 (log-log interpolation
+# between the points beside it). A sweep in which |T| never falls to 1 is an error.
+proc ::tunella::meas::phase_margin {f T} {
+    variable pi
+    set n [llength $f]
+    if {$n < 2 || [llength $T] != $n} {
+        error "loop gain of [llength $T] values at [llength $f] frequencies"
+    }
+    set t0 [lindex $T 0]
+    set m0 [cabs $t0]
+    if {!($m0 > 1)} {
+        return [dict create pm -180.0 fc "" reason "|T(0)| is [format %.4g $m0], not above 1"]
+    }
+    if {!([lindex $t0 0] > 0)} {
+        return [dict create pm -180.0 fc "" reason "T(0) is [format %.4g [lindex $t0 0]][format %+.4g [lindex $t0 1]]j: positive feedback"]
+    }
+    set phase [carg $t0]
+    set raw $phase
+    set mag $m0
+    for {set i 1} {$i < $n} {incr i} {
+        set z [lindex $T $i]
+        set m [cabs $z]
+        set r [carg $z]
+        set d [expr {$r - $raw}]
+        while {$d > $pi} {set d [expr {$d - 2 * $pi}]}
+        while {$d <= -$pi} {set d [expr {$d + 2 * $pi}]}
+        set next [expr {$phase + $d}]
+        if {$m <= 1} {
+            # |T| falls to 1 between points i-1 and i: fraction u of the way in log f.
+            if {$m > 0} {
+                set u [expr {log($mag) / (log($mag) - log($m))}]
+            } else {
+                set u 1.0
+            }
+            set fa [lindex $f [expr {$i - 1}]]
+            set fb [lindex $f $i]
+            set fc [expr {$fa > 0 ? exp(log($fa) + $u * (log($fb) - log($fa))) : $fa + $u * ($fb - $fa)}]
+            set pc [expr {$phase + $u * $d}]
+            return [dict create pm [expr {180.0 + $pc * 180.0 / $pi}] fc $fc reason ""]
+        }
+        set phase $next
+        set raw $r
+        set mag $m
+    }
+    error "|T| stays above 1 up to [Sec [lindex $f end]] Hz: no crossing, the phase margin\
+            is undecided"
+}
+
+# ---- temperature coefficient -----------------------------------------------------------
+
+# Box method: (max - min) / (mean * span) in ppm per degree.
+proc ::tunella::meas::tempco {values span} {
+    if {[llength $values] < 2} {
+        error "the box method needs at least two values"
+    }
+    if {!($span > 0)} {
+        error "temperature span must be positive, not $span"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {!($mean > 0)} {
+        error "the mean of the values is $mean, not positive"
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [expr {$spread / ($mean * $span) * 1e6}]
+}

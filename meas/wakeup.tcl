@@ -1,0 +1,102 @@
+# wakeup.tcl: wake-up time of the macro from a power-up transient.
+#
+#   tclsh meas/wakeup.tcl raw=FILE en=VEC ready=VEC rst=VEC outp=VEC outn=VEC
+#       tails=VEC,VEC,... [clock=2e6] [tail_band=0.01] [cm_band=10e-3]
+#       [ready_min=0.5] [plot=NAME|INDEX]
+#
+# Times count from EN's rising edge, its first crossing of half its final level. A
+# settled value is a signal's mean over the record's last clock period; the record
+# should end on a clock edge and be long enough to settle. Each signal below is first
+# averaged over each clock period (periods counted back from the record's end), and
+# its settling time is the end of the last period outside its band:
+#   t_tail: each tail current within tail_band (1%) of its settled value; the latest.
+#   t_cm:   output common mode (outp + outn)/2 within cm_band (10 mV) of its settled value.
+#   t_ready: READY's first crossing of half its final level (it must rise by at least
+#            ready_min volts; a READY that never rises fails the run).
+# t_wake is the latest of the three. reset_step is the integrators' release step: the
+# differential output outp - outn averaged over 0.2 to 0.7 us after RST's first falling
+# crossing of half its highest level after EN rises, less its average over the 0.5 us
+# before that edge, in magnitude.
+#
+# Prints: t_tail<k>_us for each tail in order, t_tail_us, t_cm_us, t_ready_us,
+# t_wake_us, reset_step_mv.
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
+package require tunella::meas
+namespace path ::tunella::meas
+
+main [info script] {
+    set arg [parse_args $argv {raw en ready rst outp outn tails} {
+        clock 2e6 tail_band 0.01 cm_band 10e-3 ready_min 0.5 plot ""}]
+    foreach key {clock tail_band cm_band ready_min} {
+        set $key [number [dict get $arg $key] $key]
+    }
+    if {!($clock > 0)} {
+        error "clock must be positive"
+    }
+    set period [expr {1.0 / $clock}]
+    set tails [split [dict get $arg tails] ,]
+    set names [concat [lmap key {en ready rst outp outn} {dict get $arg $key}] $tails]
+    lassign [transient [dict get $arg raw] $names [dict get $arg plot]] plot t
+
+    # EN's rising edge.
+    set en [vector $plot [dict get $arg en]]
+    set high [lindex $en end]
+    if {!($high - [lindex $en 0] >= $ready_min)} {
+        error "EN never rises (it ends [format %.4g $high] V)"
+    }
+    set ten [cross $t $en [expr {0.5 * $high}] rise]
+    if {$ten eq "" || [lindex $en 0] >= 0.5 * $high} {
+        error "EN does not rise from low inside the record"
+    }
+    note "EN rises at [format %.4g [expr {$ten * 1e6}]] us"
+
+    set tready [ready_time $t [vector $plot [dict get $arg ready]] $ready_min]
+    if {$tready < $ten} {
+        error "READY rises before EN"
+    }
+
+    set ttail 0.0
+    set k 0
+    foreach name $tails {
+        incr k
+        lassign [settle_time $t [vector $plot $name] -period $period -band $tail_band \
+                     -relative 1 -average 1] when settled
+        set tk [expr {max(0.0, $when - $ten)}]
+        note "tail $name settles to [format %.4g $settled] A"
+        figure t_tail${k}_us [expr {$tk * 1e6}] %.5g
+        set ttail [expr {max($ttail, $tk)}]
+    }
+
+    set outp [vector $plot [dict get $arg outp]]
+    set outn [vector $plot [dict get $arg outn]]
+    lassign [settle_time $t [vavg $outp $outn] -period $period -band $cm_band -average 1] \
+        when settled
+    note "output common mode settles to [format %.4g $settled] V"
+    set tcm [expr {max(0.0, $when - $ten)}]
+    set trdy [expr {$tready - $ten}]
+
+    # The integrators' release: RST's falling edge after EN rises.
+    set rst [vector $plot [dict get $arg rst]]
+    set i0 [locate $t $ten]
+    set rhigh [tcl::mathfunc::max {*}[lrange $rst $i0 end]]
+    if {!($rhigh - [tcl::mathfunc::min {*}[lrange $rst $i0 end]] >= $ready_min)} {
+        error "RST never goes high and low after EN rises"
+    }
+    set trf [cross $t $rst [expr {0.5 * $rhigh}] fall $ten]
+    if {$trf eq ""} {
+        error "RST never falls after EN rises"
+    }
+    set diff [vsub $outp $outn]
+    set t0 [expr {$trf - 0.5e-6}]
+    set t1 [expr {$trf + 0.7e-6}]
+    check_window $t $t0 $t1 "the reset-step windows"
+    set before [window_mean $t $diff $t0 $trf]
+    set after [window_mean $t $diff [expr {$trf + 0.2e-6}] $t1]
+
+    figure t_tail_us [expr {$ttail * 1e6}] %.5g
+    figure t_cm_us [expr {$tcm * 1e6}] %.5g
+    figure t_ready_us [expr {$trdy * 1e6}] %.5g
+    figure t_wake_us [expr {max($ttail, $tcm, $trdy) * 1e6}] %.5g
+    figure reset_step_mv [expr {1e3 * abs($after - $before)}] %.5g
+}

@@ -1,0 +1,34 @@
+* seq_wake, behavioural view: rtl/seq_wake.sv run by Icarus Verilog inside
+* ngspice through the XSPICE d_cosim model (ivlng). Same interface and pin
+* order as the gate-level view (build/seq_wake_gates.spice).
+* Needs build/seq_wake.vvp (make seq). $ROOT below is the project root: the
+* sign-off tool substitutes it; a hand test substitutes it with sed.
+* This view draws no supply current: for idle and supply currents use the
+* gate-level view.
+
+.subckt seq_wake VDD VSS CLK EN BIAS_OK RST_INT READY
+
+* Input threshold at half the supply, whatever VDD is (1.08 to 1.32 V), as
+* a CMOS input would switch. in_low = in_high leaves no unknown band, so an
+* edge never passes through X (0->X->1 would clock the flops twice).
+Ehalf vhalf VSS VDD VSS 0.5
+ain [%vd(CLK vhalf) %vd(EN vhalf) %vd(BIAS_OK vhalf)] [d_clk d_en d_bias_ok] seq_in
+.model seq_in adc_bridge (in_low=0 in_high=0 rise_delay=50p fall_delay=50p)
+
+* The RTL. d_cosim takes the module's inputs, then its outputs, each in
+* declaration order: (clk, en, bias_ok) and (rst_int, ready). delay stands
+* for the flops' clock-to-output time.
+adut [d_clk d_en d_bias_ok] [d_rst_int d_ready] seq_rtl
+.model seq_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq_wake.vvp"]
++ delay=300p)
+
+* Outputs: a 0/1 V level with 1 ns edges, scaled to the rails, behind
+* 100 ohm (a strong output stage), so that they can drive transistor gates.
+aout [d_rst_int d_ready] [l_rst_int l_ready] seq_out
+.model seq_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+Brst  rst_int_s VSS V = V(l_rst_int) * V(VDD, VSS)
+Brdy  ready_s   VSS V = V(l_ready)   * V(VDD, VSS)
+Rrst  rst_int_s RST_INT 100
+Rrdy  ready_s   READY   100
+
+.ends seq_wake

@@ -1,0 +1,253 @@
+# Tests of the command-line scripts of meas/, run through tclsh as a bench runs them (tclsh
+# meas/NAME.tcl key=value ...), on the cases of tests/cases/: their figures, their exit
+# codes, and their failures (one error line on stderr, exit 1, no figure).
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set pi [expr {acos(-1.0)}]
+set corner_args {inp=inp inn=v(inn) outp=OUTP outn=v(outn) ready=ready}
+set trans {inp=inp inn=inn outp=outp outn=outn ready=ready}
+set ac_args {outp=outp outn=outn inp=inp inn=inn}
+set wake_args {en=en ready=ready rst=rst outp=outp outn=outn tails=i(vtail1),vtail2#branch}
+
+proc lp2_db {f h0 fc q} {
+    set m [expr {2.0 - 1.0 / ($q * $q)}]
+    set f0 [expr {$fc / sqrt(($m + sqrt($m * $m + 4.0)) / 2.0)}]
+    set x [expr {$f / $f0}]
+    return [expr {20 * log10($h0 / hypot(1 - $x * $x, $x / $q))}]
+}
+
+# ---- corner ----------------------------------------------------------------------------
+
+test corner-1.1 {fc between tones (89 kHz), within 0.1 %} -body {
+    set r [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args tail=i(vtail1)]
+    list [near [fig $r fc_hz] 89e3 1e-3] [near [fig $r q] 0.70711 1e-3] \
+         [near [fig $r h0] 1.0 1e-3] [expr {abs([fig $r tail_ripple_pct] - 2.0) < 0.01}]
+} -result {1 1 1 1}
+
+test corner-1.2 {fc at 74 kHz, below the tones but one, within 0.1 %} -body {
+    set r [run corner.tcl raw=[case corner_74k.raw] {*}$corner_args]
+    list [near [fig $r fc_hz] 74e3 1e-3] [near [fig $r q] 0.65 1e-3] [near [fig $r h0] 0.97 1e-3]
+} -result {1 1 1}
+
+test corner-1.3 {fc at 100 kHz with Q 1.2 (f0 elsewhere), within 0.1 %} -body {
+    set r [run corner.tcl raw=[case corner_q12.raw] {*}$corner_args]
+    list [near [fig $r fc_hz] 100e3 1e-3] [near [fig $r q] 1.2 1e-3] [near [fig $r h0] 0.95 1e-3] \
+         [expr {[fig $r f0_hz] < 80e3}]
+} -result {1 1 1 1}
+
+test corner-1.4 {tone gains in dB, each tone} -body {
+    set r [run corner.tcl raw=[case corner_74k.raw] {*}$corner_args]
+    lmap f {20e3 60e3 100e3 140e3} label {20k 60k 100k 140k} {
+        expr {abs([fig $r gain_db_$label] - [lp2_db $f 0.97 74e3 0.65]) < 0.005}
+    }
+} -result {1 1 1 1}
+
+test corner-1.5 {stdout holds the figures and nothing else} -body {
+    set r [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args]
+    list [dict keys [dict get $r figures]] \
+         [llength [lmap line [split [string trim [dict get $r out]] \n] {
+             if {[regexp {^[a-z_0-9]+ = -?[0-9.e+-]+$} $line]} continue
+             set line
+         }]]
+} -result {{fc_hz f0_hz q h0 fit_err_pct gain_db_20k phase_deg_20k gain_db_60k phase_deg_60k gain_db_100k phase_deg_100k gain_db_140k phase_deg_140k} 0}
+
+test corner-2.1 {fails when the window starts before READY + settle} -body {
+    failed [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args settle=20e-6] \
+        {window starts at 1.1e-05 s, before READY}
+} -result {1 0 1}
+
+test corner-2.2 {fails when the window is longer than the record} -body {
+    failed [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args window=70e-6] \
+        {lies outside the record}
+} -result {1 0 1}
+
+test corner-2.3 {fails on a tone that is not coherent with the window} -body {
+    failed [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args tones=20e3,60e3,90e3] \
+        {not an integer}
+} -result {1 0 1}
+
+test corner-2.4 {fails on a missing vector} -body {
+    failed [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args tail=i(vtail9)] \
+        {no real plot in the raw file holds}
+} -result {1 0 1}
+
+test corner-2.5 {fails on a truncated raw file} -body {
+    failed [run corner.tcl raw=[case trunc_corner.raw] {*}$corner_args] {truncated}
+} -result {1 0 1}
+
+test corner-2.6 {fails on a missing raw file} -body {
+    failed [run corner.tcl raw=[case none.raw] {*}$corner_args] {no raw file}
+} -result {1 0 1}
+
+test corner-2.7 {fails when READY never rises} -body {
+    failed [run corner.tcl raw=[case wakeup.raw] inp=outp inn=outn outp=outp outn=outn \
+                ready=ready_stuck window=20e-6] {READY never rises}
+} -result {1 0 1}
+
+# ---- hd3 -------------------------------------------------------------------------------
+
+test hd3-1.1 {a known 40 dBc} -body {
+    set r [run hd3.tcl raw=[case hd3.raw] {*}$trans]
+    list [expr {abs([fig $r hd3_dbc] - 40.0) < 0.02}] [near [fig $r h1_mv] 19.0 1e-3] \
+         [near [fig $r h3_uv] 190.0 2e-3] [near [fig $r vin_mv] 20.0 1e-3]
+} -result {1 1 1 1}
+
+test hd3-2.1 {fails on a truncated raw file} -body {
+    failed [run hd3.tcl raw=[case trunc_hd3.raw] {*}$trans] {truncated}
+} -result {1 0 1}
+
+test hd3-2.2 {fails on a fundamental that is not coherent} -body {
+    failed [run hd3.tcl raw=[case hd3.raw] {*}$trans f1=30e3] {not an integer}
+} -result {1 0 1}
+
+# ---- spur ------------------------------------------------------------------------------
+
+set spur_args {outp=outp outn=outn ready=ready window=10e-6 settle=1e-6}
+
+test spur-1.1 {the largest clock harmonic, common mode cancelled} -body {
+    set r [run spur.tcl raw=[case spur.raw] {*}$spur_args]
+    list [fig $r spur_harmonic] [near [fig $r spur_uv] 30.0 0.01] \
+         [expr {abs([fig $r spur_dbc] - 20 * log10(20e-3 / 30e-6)) < 0.1}]
+} -result {2 1 1}
+
+test spur-1.2 {the clock alone} -body {
+    set r [run spur.tcl raw=[case spur.raw] {*}$spur_args harmonics=1]
+    list [fig $r spur_harmonic] [near [fig $r spur_uv] 20.0 0.01] \
+         [expr {abs([fig $r spur_dbc] - 60.0) < 0.1}]
+} -result {1 1 1}
+
+test spur-2.1 {fails on a truncated raw file} -body {
+    failed [run spur.tcl raw=[case trunc_spur.raw] {*}$spur_args] {truncated}
+} -result {1 0 1}
+
+test spur-2.2 {fails with the default window, longer than this record} -body {
+    failed [run spur.tcl raw=[case spur.raw] outp=outp outn=outn ready=ready] \
+        {lies outside the record}
+} -result {1 0 1}
+
+# ---- noise -----------------------------------------------------------------------------
+
+test noise-1.1 {flat 1 uV/sqrt(Hz) over 1 to 200 kHz: 446.09 uV, and the DR} -body {
+    set r [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args]
+    set vn [expr {1e-6 * sqrt(199e3)}]
+    set h [expr {0.98 / sqrt(1 + 1e-8)}]
+    list [near [fig $r vn_uvrms] [expr {1e6 * $vn}] 1e-4] [near [fig $r h_1k] $h 1e-4] \
+         [expr {abs([fig $r dr_db] - 20 * log10(20e-3 / sqrt(2) * $h / $vn)) < 0.001}]
+} -result {1 1 1}
+
+test noise-1.2 {white plus 1/f noise} -body {
+    set r [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args onoise=onoise_flicker]
+    set exact [expr {0.5e-6 * sqrt(199e3 + 1e4 * log(200))}]
+    near [fig $r vn_uvrms] [expr {1e6 * $exact}] 1e-3
+} -result 1
+
+test noise-2.1 {fails on a truncated noise file} -body {
+    failed [run noise.tcl noise=[case trunc_noise.raw] ac=[case ac.raw] {*}$ac_args] {truncated}
+} -result {1 0 1}
+
+test noise-2.2 {fails on a truncated ASCII ac file} -body {
+    failed [run noise.tcl noise=[case noise.raw] ac=[case trunc_ac.raw] {*}$ac_args] {truncated}
+} -result {1 0 1}
+
+test noise-2.3 {fails on a band outside the spectrum} -body {
+    failed [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args band=1,200e3] \
+        {lies outside the spectrum}
+} -result {1 0 1}
+
+test noise-2.4 {fails when the ac file is no .ac} -body {
+    failed [run noise.tcl noise=[case noise.raw] ac=[case noise.raw] {*}$ac_args] \
+        {no complex plot}
+} -result {1 0 1}
+
+# ---- pm --------------------------------------------------------------------------------
+
+test pm-1.1 {two- and three-pole loops, and one unwrapped past -180} -body {
+    set r [run pm.tcl raw=[case pm.raw] loops=t_two,t_three,t_unstable]
+    set two [pm_analytic 1000 {1e3 1e6}]
+    set three [pm_analytic 100 {1e4 1e6 3e6}]
+    set unstable [pm_analytic 1e4 {1e3 1e4 1e5}]
+    list [expr {abs([fig $r pm_t_two_deg] - $two) < 0.05}] \
+         [expr {abs([fig $r pm_t_three_deg] - $three) < 0.05}] \
+         [expr {abs([fig $r pm_t_unstable_deg] - $unstable) < 0.1}] \
+         [expr {[fig $r pm_deg] == [fig $r pm_t_unstable_deg]}]
+} -result {1 1 1 1}
+
+test pm-1.2 {positive feedback and a loop gain under 1 give -180} -body {
+    set r [run pm.tcl raw=[case pm.raw] loops=t_two,t_pos,t_low]
+    list [fig $r pm_t_pos_deg] [fig $r pm_t_low_deg] [fig $r pm_deg]
+} -result {-180 -180 -180}
+
+test pm-1.3 {the first plot, chosen by plot=0} -body {
+    set r [run pm.tcl raw=[case pm.raw] loops=t_two plot=0]
+    expr {abs([fig $r pm_deg] - [pm_analytic 100 {1e3 1e6}]) < 0.05}
+} -result 1
+
+test pm-2.1 {fails when |T| never falls to 1} -body {
+    failed [run pm.tcl raw=[case pm.raw] loops=t_two,t_nocross] {undecided}
+} -result {1 0 1}
+
+test pm-2.2 {fails on a truncated raw file} -body {
+    failed [run pm.tcl raw=[case trunc_pm.raw] loops=t_two] {truncated}
+} -result {1 0 1}
+
+test pm-2.3 {fails on a loop that is not in the plot} -body {
+    failed [run pm.tcl raw=[case pm.raw] loops=t_two,t_four] {has no vector t_four}
+} -result {1 0 1}
+
+# ---- wakeup ----------------------------------------------------------------------------
+
+test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
+    set r [run wakeup.tcl raw=[case wakeup.raw] {*}$wake_args]
+    lmap {name value tol} {t_tail1_us 7.365 0.002 t_tail2_us 10.365 0.002 t_tail_us 10.365 0.002
+                           t_cm_us 9.365 0.002 t_ready_us 32.0 0.002 t_wake_us 32.0 0.002
+                           reset_step_mv 1.5 0.005} {
+        expr {abs([fig $r $name] - $value) < $tol}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test wakeup-2.1 {fails when READY never rises} -body {
+    failed [run wakeup.tcl raw=[case wakeup.raw] {*}[string map {ready=ready ready=ready_stuck} $wake_args]] \
+        {READY never rises}
+} -result {1 0 1}
+
+test wakeup-2.2 {fails on a truncated raw file} -body {
+    failed [run wakeup.tcl raw=[case trunc_wakeup.raw] {*}$wake_args] {truncated}
+} -result {1 0 1}
+
+test wakeup-2.3 {fails when RST never falls after EN} -body {
+    failed [run wakeup.tcl raw=[case wakeup.raw] {*}[string map {rst=rst rst=en} $wake_args]] \
+        {RST never falls}
+} -result {1 0 1}
+
+# ---- tempco ----------------------------------------------------------------------------
+
+test tempco-1.1 {box method} -body {
+    fig [run tempco.tcl fc=99e3,100e3,100.5e3 span=70] tc_ppm_per_c
+} -result 214.64
+
+test tempco-2.1 {fails on a value that is not a number} -body {
+    failed [run tempco.tcl fc=99e3,nan,100e3] {is not a number}
+} -result {1 0 1}
+
+# ---- every script ----------------------------------------------------------------------
+
+test all-1.1 {every script fails without its arguments} -body {
+    lmap script {corner hd3 spur noise wakeup pm tempco} {
+        failed [run $script.tcl] {missing key}
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+test all-1.2 {every script fails on an unknown key} -body {
+    lmap script {corner hd3 spur noise wakeup pm tempco} {
+        failed [run $script.tcl bogus=1] {unknown key 'bogus'}
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+test all-1.3 {every script that reads a transient fails on a NaN in it} -body {
+    lmap script {corner hd3 spur wakeup} args [list $trans $trans $spur_args $wake_args] {
+        failed [run $script.tcl raw=[case nan_binary.raw] {*}$args] {NaN}
+    }
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+cleanupTests

@@ -1,0 +1,76 @@
+* seq_wake, behavioural view (d_cosim on Icarus): wake-up, count, bias loss.
+* CK1 2 MHz (rising edges at 0.25 us + k * 0.5 us), EN rises at 1.13 us,
+* BIAS_OK at 3 us (between clock edges), falls at 40 us. Expected: the
+* synchroniser releases on the second CLK edge after BIAS_OK (3.75 us),
+* RST_INT falls 48 cycles later (27.75 us), READY rises 64 cycles later
+* (35.75 us), and BIAS_OK falling resets both at once.
+* Run through tests/seq/run.tcl, which substitutes $ROOT in the view.
+
+.param vdd = 1.2
+.param tck = 500n
+* The same values for the checks in .control.
+.csparam vsup = {vdd}
+.csparam tclk = {tck}
+
+.include ../../spice/seq_wake_cosim.spice
+
+Vdd   vdd 0 {vdd}
+Vck1  ck1 0 PULSE(0 {vdd} {tck/2} 1n 1n {tck/2 - 1n} {tck})
+Ven   en  0 PWL(0 0 1.13u 0 1.131u {vdd})
+Vbias bias 0 PWL(0 0 3u 0 3.001u {vdd} 40u {vdd} 40.001u 0)
+* The macro's isolation (BIAS_OK = bias AND EN) and clock gate (CK1 AND EN):
+* for rail-to-rail levels the smaller of two voltages is their AND.
+Bclk  clk     0 V = min(V(ck1), V(en))
+Bbok  bias_ok 0 V = min(V(bias), V(en))
+
+Xseq vdd 0 clk en bias_ok rst_int ready seq_wake
+* The gates of the integrator reset switches and a READY pin load.
+Crst rst_int 0 20f
+Crdy ready   0 100f
+
+.control
+set num_threads=1
+tran 2n 42u
+let vh = vsup / 2
+let fails = 0
+let t_bok = -1
+let t_rel = -1
+let t_rst = -1
+let t_rdy = -1
+let v_rst_in_reset = -1
+let v_rdy_in_reset = -1
+meas tran t_bok when v(bias_ok)=vh rise=1
+meas tran t_rel when v(clk)=vh rise=2 td=3u
+meas tran t_rst when v(rst_int)=vh fall=1
+meas tran t_rdy when v(ready)=vh rise=1
+meas tran v_rst_in_reset find v(rst_int) at=40.1u
+meas tran v_rdy_in_reset find v(ready) at=40.1u
+meas tran v_rst_early find v(rst_int) at=2u
+let n_rst = -1
+let n_rdy = -1
+let n_rst = (t_rst - t_rel) / tclk
+let n_rdy = (t_rdy - t_rel) / tclk
+echo "seq_check: release at $&t_rel s; rst_int falls at $&t_rst s after $&n_rst cycles; ready rises at $&t_rdy s after $&n_rdy cycles"
+if t_rel < 0 | t_rst < 0 | t_rdy < 0
+  let fails = fails + 1
+  echo "seq_check: FAIL an edge was not found"
+end
+if abs(n_rst - 48) > 0.05
+  let fails = fails + 1
+  echo "seq_check: FAIL rst_int does not fall 48 cycles after the release"
+end
+if abs(n_rdy - 64) > 0.05
+  let fails = fails + 1
+  echo "seq_check: FAIL ready does not rise 64 cycles after the release"
+end
+if v_rst_early < 0.9 * vsup
+  let fails = fails + 1
+  echo "seq_check: FAIL rst_int is not high before the release"
+end
+if v_rst_in_reset < 0.9 * vsup | v_rdy_in_reset > 0.1 * vsup | v_rdy_in_reset < -0.5
+  let fails = fails + 1
+  echo "seq_check: FAIL bias_ok falling did not reset rst_int and ready"
+end
+echo "seq_check: failures = $&fails"
+.endc
+.end
