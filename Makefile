@@ -23,7 +23,7 @@ build/%.spice: cells/%.sch cells/%.sym
 	    -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/$*.xschem.log)" >&2; rm -f $@; exit 1; }
 
-include mk/seq.mk
+-include mk/seq.mk
 
 main: netlist seq
 	@for b in $(MAIN_BENCHES); do \

@@ -15,7 +15,9 @@
 #
 # Prints: fc_hz, f0_hz, q, h0, fit_err_pct (largest |H_fit/H - 1| over the tones),
 # gain_db_<tone> and phase_deg_<tone> for each tone (e.g. gain_db_20k), and with tail=
-# tail_ripple_pct: the peak-to-peak of that current in the window over its mean, x100.
+# that current's ripple at the clock over its mean, x100: tail_ripple_pct (peak to peak
+# of the clock tone, 2 |I(f_clock)|), tail_ripple_2f_pct (the same at twice the clock)
+# and tail_pp_pct (the raw peak to peak in the window, switching spikes included).
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require tunella::meas
@@ -64,6 +66,13 @@ main [info script] {
         if {$mean == 0} {
             error "the tail current's mean over the window is zero"
         }
-        figure tail_ripple_pct [expr {100.0 * ($hi - $lo) / abs($mean)}] %.4g
+        # ripple at the clock: twice the amplitude of the clock tone and of its second
+        # harmonic (the two Cs halves transfer charge twice a period), over the mean
+        set ui [resample $t $i $t0 $t1 $n]
+        set a1 [lindex [dft_tone $ui $step $clock] 0]
+        set a2 [lindex [dft_tone $ui $step [expr {2.0 * $clock}]] 0]
+        figure tail_ripple_pct [expr {200.0 * $a1 / abs($mean)}] %.4g
+        figure tail_ripple_2f_pct [expr {200.0 * $a2 / abs($mean)}] %.4g
+        figure tail_pp_pct [expr {100.0 * ($hi - $lo) / abs($mean)}] %.4g
     }
 }

@@ -24,9 +24,12 @@ adut [d_clk d_en d_bias_ok] [d_rst_int d_ready] seq_rtl
 
 * Outputs: a 0/1 V level with 1 ns edges, scaled to the rails, behind
 * 100 ohm (a strong output stage), so that they can drive transistor gates.
+* d_cosim outputs read 0 until the RTL's first event arrives (delay + edge,
+* 1.3 ns): RST_INT is held at its reset level for the first 2 ns, so that it
+* is high at the operating point, as in the gate-level view.
 aout [d_rst_int d_ready] [l_rst_int l_ready] seq_out
 .model seq_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
-Brst  rst_int_s VSS V = V(l_rst_int) * V(VDD, VSS)
+Brst  rst_int_s VSS V = (time < 2n ? 1 : V(l_rst_int)) * V(VDD, VSS)
 Brdy  ready_s   VSS V = V(l_ready)   * V(VDD, VSS)
 Rrst  rst_int_s RST_INT 100
 Rrdy  ready_s   READY   100

@@ -19,11 +19,16 @@ proc lp2_db {f h0 fc q} {
 
 # ---- corner ----------------------------------------------------------------------------
 
-test corner-1.1 {fc between tones (89 kHz), within 0.1 %} -body {
+test corner-1.1 {fc between tones (89 kHz), within 0.1 %; tail ripple at the clock} -body {
+    # the case samples every 20 to 80 ns, and the reader draws straight lines between
+    # samples, which takes about 5 % off a 2 MHz tone and 16 % off a 4 MHz one: hence
+    # the wide bounds on the ripple (the raw peak to peak is at most 2 x 4.5 %)
     set r [run corner.tcl raw=[case corner_89k.raw] {*}$corner_args tail=i(vtail1)]
     list [near [fig $r fc_hz] 89e3 1e-3] [near [fig $r q] 0.70711 1e-3] \
-         [near [fig $r h0] 1.0 1e-3] [expr {abs([fig $r tail_ripple_pct] - 2.0) < 0.01}]
-} -result {1 1 1 1}
+         [near [fig $r h0] 1.0 1e-3] [near [fig $r tail_ripple_pct] 2.0 0.08] \
+         [near [fig $r tail_ripple_2f_pct] 1.0 0.25] \
+         [expr {[fig $r tail_pp_pct] > 7.0 && [fig $r tail_pp_pct] <= 9.0}]
+} -result {1 1 1 1 1 1}
 
 test corner-1.2 {fc at 74 kHz, below the tones but one, within 0.1 %} -body {
     set r [run corner.tcl raw=[case corner_74k.raw] {*}$corner_args]

@@ -11,7 +11,8 @@
 #
 # Cases and what they must give:
 #   corner_89k.raw   fc 89 kHz (between the 60 and 100 kHz tones), Q 0.7071, H0 1.00;
-#                    tail ripple 2.00 %
+#                    tail ripple 2.00 % at 2 MHz, 1.00 % at 4 MHz (peak to peak of each
+#                    tone) and a 3 % swing at 20 kHz: 9 % raw peak to peak at most
 #   corner_74k.raw   fc 74 kHz (far below 100 kHz, as with M2's well on VDDA), Q 0.65, H0 0.97
 #   corner_q12.raw   fc 100 kHz with Q 1.2 (f0 is not fc), H0 0.95
 #                    each: tones 20/60/100/140 kHz at 2 mV peak differential, READY at
@@ -196,12 +197,13 @@ proc make_corner {name fc q h0 {tail 0}} {
         set ck [expr {2 * $pi * 2e6 * $x}]
         set vo [expr {$vo + 10e-6 * sin($ck + 0.3)}]
         set cm [expr {2e-3 * sin($ck)}]
-        # the tail current: 1 % ripple at 20 kHz (2 % peak to peak), negative as a
-        # current into a source
+        # the tail current: 1 % ripple at the 2 MHz clock (2 % peak to peak), 0.5 % at
+        # 4 MHz and 3 % at 20 kHz (which is no clock ripple), negative as a current
+        # into a source
         lappend rows [list $x [expr {0.45 + 0.5 * $vi}] [expr {0.45 - 0.5 * $vi}] \
                           [expr {0.45 + $cm + 0.5 * $vo}] [expr {0.45 + $cm - 0.5 * $vo}] \
                           [ramp $x $tr 1.2] \
-                          [expr {-0.26e-6 * (1.0 + 0.01 * sin(2 * $pi * 20e3 * $x))}]]
+                          [expr {-0.26e-6 * (1.0 + 0.01 * sin($ck) + 0.005 * sin(2 * $ck) + 0.03 * sin(2 * $pi * 20e3 * $x))}]]
     }
     set cols [columns $rows]
     set names {time v(inp) v(inn) v(outp) v(outn) v(ready) i(vtail1)}

@@ -12,7 +12,11 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/seq_wake_gates.spice
 .temp 27
-.options method=gear chgtol=1e-15
+* Gear, tight reltol and chgtol: with the trapezoidal rule the flops' internal
+* nodes ring and the counter skipped states without an error; with looser
+* settings a Newton step at a clock edge met NaN in the MOS model and the run
+* stopped on 'timestep too small'.
+.options method=gear reltol=1e-4 chgtol=1e-15
 
 .param vdd = 1.2
 .param tck = 500n

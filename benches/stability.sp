@@ -1,0 +1,78 @@
+* stability: phase margin of every common-mode feedback loop of the biquad
+*
+* benches/held.spice settles the reference core in a transient and holds its VBN_REF on a
+* second bias_dist that feeds biquad_core, with EN_A high and RST low as DC. There each
+* cell's CMFB line is broken as a current (a voltage break at the load gates would drop
+* the cell's Miller capacitors from the loop): the CMFB output CMOk is held by a 1 F capacitor (to ground, through the ammeter vmk) and
+* joined to the load gates CMGk only at DC (1 GH); a test current goes into CMGk. The
+* loop gain is T = -(returned current)/(injected current), positive at DC for negative
+* feedback (design review DR-4). Loops, each an .ac run:
+*   node1  all three CMFB lines on node 1 (cells 1, 3, 4) together: T = -mean of returns
+*   node2  the output node's only loop (cell 2)
+*   cell1, cell3, cell4  one node-1 cell's loop, the other two left open
+* meas/pm.tcl reports each PM (pm_<loop>_deg) and the least (pm_deg), or -180 where
+* T(0) <= 1 or T(0) < 0. The tail current at the copy's operating point is printed.
+
+.include ../spice/biquad.spice
+.include held.spice
+binp_h inp_h 0 V = V(vcm_h)
+binn_h inn_h 0 V = V(vcm_h)
+xbq_h vdd 0 inp_h inn_h outp_h outn_h tq1 th2 th3 th4 ch1 ch2 ch3 ch4 vcm_h rst_h
++ cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 cmo4 cmg4 biquad_core
+cloadp_h outp_h 0 0.1p
+cloadn_h outn_h 0 0.1p
+* the breaks
+lb1 cmo1 cmg1 1g
+cb1 cmo1 cb1 1
+vm1 cb1 0 0
+ii1 0 cmg1 dc 0 ac 0
+lb2 cmo2 cmg2 1g
+cb2 cmo2 cb2 1
+vm2 cb2 0 0
+ii2 0 cmg2 dc 0 ac 0
+lb3 cmo3 cmg3 1g
+cb3 cmo3 cb3 1
+vm3 cb3 0 0
+ii3 0 cmg3 dc 0 ac 0
+lb4 cmo4 cmg4 1g
+cb4 cmo4 cb4 1
+vm4 cb4 0 0
+ii4 0 cmg4 dc 0 ac 0
+
+.control
+save v(vbn_c)
+tran 5n 50u 0 20n
+meas tran vbn_settled avg v(vbn_c) from=40u to=50u
+alter vhold dc = vbn_settled
+op
+let itail_op_ua = i(vth1)*1e6
+print itail_op_ua
+* node 1 whole: cells 1, 3, 4 at once
+alter ii1 acmag = 1
+alter ii3 acmag = 1
+alter ii4 acmag = 1
+ac dec 20 1k 100meg
+let t_node1 = -(i(vm1) + i(vm3) + i(vm4))/3
+* cell 1 alone
+alter ii3 acmag = 0
+alter ii4 acmag = 0
+ac dec 20 1k 100meg
+let t_cell1 = -i(vm1)
+alter ii1 acmag = 0
+alter ii3 acmag = 1
+ac dec 20 1k 100meg
+let t_cell3 = -i(vm3)
+alter ii3 acmag = 0
+alter ii4 acmag = 1
+ac dec 20 1k 100meg
+let t_cell4 = -i(vm4)
+alter ii4 acmag = 0
+alter ii2 acmag = 1
+ac dec 20 1k 100meg
+let t_node2 = -i(vm2)
+let t_node1 = ac1.t_node1
+let t_cell1 = ac2.t_cell1
+let t_cell3 = ac3.t_cell3
+let t_cell4 = ac4.t_cell4
+write stability.raw t_node1 t_node2 t_cell1 t_cell3 t_cell4
+.endc

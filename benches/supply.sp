@@ -1,0 +1,21 @@
+* supply: active supply current of the whole macro, seq_wake at transistor level
+*
+* Power-up as in benches/macro.spice, zero input, with seq_wake as the synthesised netlist
+* on the kit's cells (build/seq_wake_gates.spice) so that the logic's current is counted
+* (design review DR-3). idd_ua is the mean supply current over the 20 us that start
+* 10 us after READY rises, the clock running.
+
+.include macro.spice
+.include ../build/seq_wake_gates.spice
+vvd vdiff 0 0
+
+.control
+save i(vvdd) v(ready)
+tran 5n 70u 0 20n
+meas tran t_ready when v(ready)=0.6 rise=1
+let t_from = t_ready + 10u
+let t_to = t_ready + 30u
+meas tran idd_avg avg i(vvdd) from=$&t_from to=$&t_to
+let idd_ua = -idd_avg*1e6
+print idd_ua
+.endc
