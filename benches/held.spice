@@ -14,7 +14,7 @@ vck2 ck2 0 pulse(0 {vdd} 260n 5n 5n 225n 500n)
 vcore vdda_c 0 pwl(0 0 1.13u 0 1.135u {vdd})
 xref_c vdda_c 0 ck1 ck2 vdda_c vbn_c ok_c ref_scbeta
 xbias_c vdda_c 0 vdda_c vbn_c tc1 tc2 tc3 tc4 cc1 cc2 cc3 cc4 vcm_c bias_dist
-vtc tc1 0 0.8
+vtc tc1 0 pwl(0 0 1.13u 0 1.135u 0.8)
 rtc2 tc2 tc1 1
 rtc3 tc3 tc1 1
 rtc4 tc4 tc1 1

@@ -21,10 +21,13 @@ save v(vbn_c)
 tran 5n 50u 0 20n
 meas tran vbn_settled avg v(vbn_c) from=40u to=50u
 alter vhold dc = vbn_settled
+* save everything again for the analyses of the held copy
+delete all
 op
 let itail_op_ua = i(vth1)*1e6
 print itail_op_ua
 noise v(outp_h,outn_h) vin_h dec 20 100 1meg
+setplot noise1
 write noise_spec.raw onoise_spectrum
 ac dec 20 100 1meg
 write noise_ac.raw v(outp_h) v(outn_h) v(inp_h) v(inn_h)

@@ -21,21 +21,21 @@ xbq_h vdd 0 inp_h inn_h outp_h outn_h tq1 th2 th3 th4 ch1 ch2 ch3 ch4 vcm_h rst_
 + cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 cmo4 cmg4 biquad_core
 cloadp_h outp_h 0 0.1p
 cloadn_h outn_h 0 0.1p
-* the breaks
-lb1 cmo1 cmg1 1g
-cb1 cmo1 cb1 1
+* the breaks: 1 nH and 1 fF while the core settles in transient, then 1 GH and 1 F
+lb1 cmo1 cmg1 1n
+cb1 cmo1 cb1 1f
 vm1 cb1 0 0
 ii1 0 cmg1 dc 0 ac 0
-lb2 cmo2 cmg2 1g
-cb2 cmo2 cb2 1
+lb2 cmo2 cmg2 1n
+cb2 cmo2 cb2 1f
 vm2 cb2 0 0
 ii2 0 cmg2 dc 0 ac 0
-lb3 cmo3 cmg3 1g
-cb3 cmo3 cb3 1
+lb3 cmo3 cmg3 1n
+cb3 cmo3 cb3 1f
 vm3 cb3 0 0
 ii3 0 cmg3 dc 0 ac 0
-lb4 cmo4 cmg4 1g
-cb4 cmo4 cb4 1
+lb4 cmo4 cmg4 1n
+cb4 cmo4 cb4 1f
 vm4 cb4 0 0
 ii4 0 cmg4 dc 0 ac 0
 
@@ -44,6 +44,16 @@ save v(vbn_c)
 tran 5n 50u 0 20n
 meas tran vbn_settled avg v(vbn_c) from=40u to=50u
 alter vhold dc = vbn_settled
+alter lb1 = 1g
+alter lb2 = 1g
+alter lb3 = 1g
+alter lb4 = 1g
+alter cb1 = 1
+alter cb2 = 1
+alter cb3 = 1
+alter cb4 = 1
+* save everything again for the analyses of the held copy
+delete all
 op
 let itail_op_ua = i(vth1)*1e6
 print itail_op_ua
@@ -74,5 +84,6 @@ let t_node1 = ac1.t_node1
 let t_cell1 = ac2.t_cell1
 let t_cell3 = ac3.t_cell3
 let t_cell4 = ac4.t_cell4
+settype notype t_node1 t_node2 t_cell1 t_cell3 t_cell4
 write stability.raw t_node1 t_node2 t_cell1 t_cell3 t_cell4
 .endc

@@ -255,4 +255,23 @@ test all-1.3 {every script that reads a transient fails on a NaN in it} -body {
     }
 } -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
+
+# ---- opcheck ----------------------------------------------------------------------------
+
+test opcheck-1.1 {an operating point found by source stepping has converged} -body {
+    fig [run opcheck.tcl log=[case op_converged.log]] op_converged
+} -result 1
+
+test opcheck-1.2 {the transient fallback is no operating point} -body {
+    failed [run opcheck.tcl log=[case op_fallback.log]] {did not converge}
+} -result {1 0 1}
+
+test opcheck-1.3 {a log with no analysis fails} -body {
+    failed [run opcheck.tcl log=[case op_none.log]] {no analysis}
+} -result {1 0 1}
+
+test opcheck-1.4 {a missing log fails} -body {
+    failed [run opcheck.tcl log=[case no_such.log]] {cannot read}
+} -result {1 0 1}
+
 cleanupTests

@@ -457,6 +457,17 @@ proc make_ngspice {} {
     }
 }
 
+# ngspice logs for meas/opcheck.tcl: an operating point found by source stepping (a
+# converged one), one that fell back to the transient operating point, and a log with
+# no analysis. Their lines are those that ngspice 45 prints.
+proc make_oplogs {} {
+    global GEN
+    set head "* $GEN: ngspice log case\n\nCircuit: * pdown\n\nDoing analysis at TEMP = 70.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+    write_file op_converged.log "${head}Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n\nNo. of Data Rows : 1\nipd_op_na = 1.234000000e+01\n"
+    write_file op_fallback.log "${head}Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n\nNo. of Data Rows : 1\n"
+    write_file op_none.log "* $GEN: ngspice log case\n\nCircuit: * pdown\nError: unknown subckt: xdut\n"
+}
+
 make_corner corner_89k.raw 89e3 [expr {1 / sqrt(2.0)}] 1.0 1
 make_corner corner_74k.raw 74e3 0.65 0.97
 make_corner corner_q12.raw 100e3 1.2 0.95
@@ -474,3 +485,4 @@ write_truncated trunc_noise.raw noise.raw 0.6
 write_truncated trunc_ac.raw ac.raw 0.5
 write_truncated trunc_pm.raw pm.raw 0.7
 make_ngspice
+make_oplogs

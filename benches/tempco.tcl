@@ -1,0 +1,87 @@
+# tempco.tcl: corner-frequency temperature coefficient, a command bench of signoff.
+#
+#   tclsh benches/tempco.tcl        (run by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST
+#                                    and SIGNOFF_DIR set; from the project's root)
+#
+# Runs the corner bench (benches/corner.sp, whole macro in transient) at 0, 27 and 70 C
+# with the corner's models, supply and netlist, one ngspice run after the other, measures
+# each fc with meas/corner.tcl and the box-method coefficient with meas/tempco.tcl:
+# tc_ppm_per_c = (max - min)/(mean x 70 C). Prints fc_0c_hz, fc_27c_hz, fc_70c_hz and
+# tc_ppm_per_c. Any ngspice error, or a measurement that fails, ends the command with a
+# non-zero exit and no coefficient.
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "error: tempco.tcl: $name is not set (run it through signoff)"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+proc slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The deck's lines with the project's .include files read in (paths relative to the file
+# that includes them), its title and .end dropped, and $ROOT made the project's root.
+proc flatten {path {top 1}} {
+    global root
+    set out {}
+    set lines [split [string map [list {$ROOT} $root] [slurp $path]] \n]
+    if {$top} {
+        set lines [lrange $lines 1 end]
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend out {*}[flatten [file normalize [file join [file dirname $path] $name]] 0]
+        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+set header [slurp $env(SIGNOFF_HEADER)]
+set body [join [flatten [file join $root benches corner.sp]] \n]
+# ngspice lowers the case of a path in sim_args: give Icarus a link in the run's folder
+set body [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $body {sim_args=["./seq_wake.vvp"]}]
+
+set fcs {}
+foreach temp {0 27 70} {
+    set run [file join $dir t$temp]
+    file mkdir $run
+    file delete [file join $run seq_wake.vvp]
+    file link -symbolic [file join $run seq_wake.vvp] [file join $root build seq_wake.vvp]
+    if {![regsub -line {^\.temp .*$} $header ".temp $temp" text]} {
+        puts stderr "error: tempco.tcl: the header sets no .temp"
+        exit 1
+    }
+    set deck [file join $run corner.sp]
+    set f [open $deck w]
+    puts $f "* corner at $temp C for the tempco bench\n$text.include $env(SIGNOFF_NETLIST)\n$body\n.end"
+    close $f
+    set log [file join $run run.log]
+    set code [catch {exec -ignorestderr sh -c "cd '$run' && ngspice -b corner.sp > run.log 2>&1"} message]
+    set text [slurp $log]
+    if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted} $text bad]} {
+        puts stderr "error: tempco.tcl: ngspice at $temp C: [string trim [expr {$code ? $message : $bad}]]; see $log"
+        exit 1
+    }
+    set code [catch {exec tclsh [file join $root meas corner.tcl] raw=[file join $run corner.raw] \
+        inp=inp inn=inn outp=outp outn=outn ready=ready 2>@1} out]
+    if {$code || ![regexp -line {^fc_hz = (\S+)$} $out -> fc]} {
+        puts stderr "error: tempco.tcl: no fc at $temp C: [string trim $out]"
+        exit 1
+    }
+    puts "fc_${temp}c_hz = $fc"
+    lappend fcs $fc
+}
+if {[catch {exec tclsh [file join $root meas tempco.tcl] fc=[join $fcs ,] span=70 2>@1} out]} {
+    puts stderr "error: tempco.tcl: [string trim $out]"
+    exit 1
+}
+puts $out
