@@ -48,12 +48,14 @@ vcr rc 0 pwl(0 0 1u 1)
 xcr rc 0 cap_cmim w=29.2u l=29.2u m=1
 
 .control
-save i(vtf1) i(vts1) v(vdda_f) v(xref_f.vr) @n.xref_f.xm2.nsg13_lv_pmos[ids] i(vcr)
+save i(vtf1) i(vts1) v(vdda_f) v(xref_f.vr) @n.xref_f.xm2.nsg13_lv_pmos[ids] i(vcr) v(tkel)
 tran 5n 160u 0 20n
 meas tran cs_half avg i(vcr) from=0.2u to=0.8u
 meas tran itail_f avg i(vtf1) from=150u to=160u
 meas tran itail_s avg i(vts1) from=150u to=160u
-meas tran dv avg v(vdda_f,xref_f.vr) from=150u to=160u
+meas tran vdda_avg avg v(vdda_f) from=150u to=160u
+meas tran vr_avg avg v(xref_f.vr) from=150u to=160u
+let dv = vdda_avg - vr_avg
 meas tran im2 avg @n.xref_f.xm2.nsg13_lv_pmos[ids] from=150u to=160u
 let cs = -2*cs_half*1e-6
 let isc = cs*2e6*dv
@@ -64,8 +66,8 @@ let ut = 1.380649e-23*tkel/1.602177e-19
 let iexp = cs*2e6*1.2*ut*log(24)
 * a tail is I_PTAT/2: half of the expected reference current is iexp/4 in a tail
 let half = 0.25*iexp
-let ia = -itail_f
-let ib = -itail_s
+let ia = itail_f
+let ib = itail_s
 print ia ib iexp
 if ia < half
   echo "startup: the fast-enable copy's tail current is under half of what the design expects"

@@ -1,0 +1,99 @@
+# Design failures
+
+Each failure met while building Tunella: what was seen, its cause and the fix. Figures
+are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
+
+## Reference (ref_scbeta)
+
+- **The reference did not start (VBN_REF at 12 mV).** Cause: the mirror's internal node was
+  named apart from the port VBN_REF, so the port floated while the loop ran unseen. Fix: one
+  net, VBN_REF, for the M3/M4 gates and the port.
+- **BIAS_OK rose at once on a fast power-up, before the reference ran.** Cause: the start-up
+  node X began at 0 V with everything else, which reads as "running"; the switched-capacitor
+  pull-up lifts it only at the first phase 2. Fix: 40 fF MIM from X to VDDA, so X rises
+  with VDDA and the reference is kicked at once; BIAS_OK now rises 0.4 to 0.7 us after EN.
+- **At ss 0 C the loop current fell to 44 nA (8 % of I_PTAT) after the first kick and took
+  5 us to recover, unseen by the detector.** Cause: the loop sense (W/L 1/10 of M3 against a
+  4 nA pull-up) placed the threshold at 1 %, and a strong injection device overshot. Fix:
+  sense device 0.15/10 (threshold about 5 %), injection device 0.15/4.
+
+## Bias distribution (bias_dist)
+
+- **Tail currents took over 40 us to settle at ss 0 C.** Cause: the tail line's filter
+  resistor was a PMOS in triode with its gate at VSS; at the tail line's 0.6 V its VSG is
+  near threshold at ss 0 C and its resistance runs to many megaohms. Fix: a 250 kohm rhigh
+  resistor (tails within 1 % at 22 us in the tt wakeup run).
+- **A PMOS-diode VCM generator gave 0.58 V at ss 0 C**, above the 0.54 V that gm_cell allows
+  there. Fix: an NMOS diode 2 x (0.15/10) fed with 0.1 uA: 0.45 / 0.51 / 0.40 V at tt / ss 0 C
+  / ff 70 C.
+
+## Transconductor (gm_cell)
+
+- **CM loop phase margin 23 deg for one cell, 8 deg for three on node 1.** Cause: the
+  integrating capacitors float, so the output nodes carry only parasitic common-mode
+  capacitance and the CM crossover sat above the load-gate pole; three cells triple the CM gm
+  on node 1. Fix: 150 fF MIM from each output to the load-gate line (CM Miller feedback):
+  60 deg for node 1 in the tt stability run.
+- **Single long-L NMOS loads limited the three-cell gain to 45 dB.** Cause: this kit's NMOS
+  output conductance is about 0.45 I per volt almost regardless of L. Fix: cascoded loads,
+  cascode gates on VCM.
+- **A deep weak-inversion pair (W/L 10 to 20) gave 39 to 41 dB at ff 70 C and left
+  saturation at +-50 mV.** Cause: with output and input at the same common mode the pair's
+  VSD equals its VSG, 0.19 V at ff. Fix: W/L 3.2 in a two-device stack (8/2 + 16/1).
+- **A self-cascoded NMOS cascode left saturation at ff with -50 mV and put a 2 MHz pole in
+  the CM loop.** Fix: a single-device cascode gated by VCM.
+- **Pair source half 5/1 gave 358 nV/sqrt(Hz) at 1 kHz.** Cause: the source half carries
+  4/5 of the flicker. Fix: 8/2.
+- **A voltage break at the load gates read a false 9 to 28 deg.** Cause: the break drops
+  the Miller capacitors' feedback and the load-gate capacitance. Fix: break the loop as a
+  current at the CMFB output (gm_cell brings it out as CMO, the load gates as CMG).
+
+## Filter centring
+
+- **fc was 92.7 kHz at tt with Cs = 2.37 pF from the formula.** Cause: the pair works in
+  moderate inversion, where its gm/I gives an effective slope factor of 1.43 against 1.25 for
+  M2 in weak inversion, and the VR sawtooth takes about 3 % off the switched-capacitor
+  current. Fix: Cs = 2.56 pF (two 29.2 um halves): 99.5 kHz in the tt corner run.
+
+## Sequencer (seq_wake)
+
+- **Idle current of the gate-level sequencer is 171.5 nA at ff 1.32 V 70 C**, against a
+  planned 60 nA (design review DR-3). Cause: one sg13g2_dfrbpq_1 held in reset leaks 12.4 nA
+  there, not 3 to 4 nA. Not fixed yet: the whole macro reads 184 nA in the fast_hot pdown
+  run, inside the 200 nA limit but not the 100 nA target; a switched supply for the logic
+  (its state is reset whenever EN is low) is the way out.
+- **Trapezoidal integration miscounted the flops silently** (RST_INT after 51 cycles, READY
+  after 62). Cause: the flops' internal nodes ring. Fix: gear.
+- **In the d_cosim view RST_INT was low at t = 0**, while the gate view starts in reset.
+  Fix: the output source holds RST_INT high for the first 2 ns.
+
+## Benches and simulation
+
+- **A whole-macro deck took 2 min 50 s to 3 min 50 s (58,000 time points).** Cause: with
+  any XSPICE 'A' device ngspice lowers trtol from 7 to 1 for the whole circuit; 24 separate
+  M2 instances added more. Fix: `set xtrtol=7` in the decks' start-up file, and M2 as one
+  instance with m = 24 (the kit scales its mismatch by 1/sqrt(m W L), the 24 units' sum):
+  33,856 points and 2 min 13 s for the tt corner run.
+- **The noise deck lost its sequencer after the transient** ("This VVP simulation has
+  already run and can not be reused"): d_cosim serves one analysis only. Fix: noise and
+  stability settle the reference core alone (benches/held.spice), which needs no sequencer.
+- **The analyses after the settling transient had nothing saved.** Cause: the transient's
+  save list stays in force. Fix: `delete all` before them.
+- **The stability transient stopped at its first time point.** Cause: the 1 GH / 1 F loop
+  breaks in a transient. Fix: 1 nH / 1 fF during the transient, altered to 1 GH / 1 F
+  before the .op and .ac runs.
+- **The tail ripple read 22 % peak to peak.** Cause: a few-ns current spike at each clock
+  edge (VDDA dips as a Cs half is connected), which carries no charge to speak of. Fix:
+  tail_ripple_pct is now the clock tone's peak to peak over the mean (0.03 % at tt); the raw
+  peak to peak is still printed as tail_pp_pct.
+
+## Measurements
+
+- The case generator's ASCII writer built its lines inside `expr`, which dropped the tabs
+  and newlines. Fix: build the lines with plain `if`.
+- The truncated-header case was cut inside "No. Variables:" instead of at "Variables:".
+  Fix: search for the line that starts with it.
+- The first corner cases put READY at 1 us, so READY plus settle fell after the window's
+  start and the (correct) window rule failed them. Fix: READY at 0.8 us.
+- One wake-up case settled 3 % of a band from a clock-period edge. Fix: another time
+  constant, with a wide margin.
