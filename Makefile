@@ -12,8 +12,20 @@ CELLS := ref_scbeta bias_dist gm_cell
 NETLISTS := $(CELLS:%=build/%.spice)
 MAIN_BENCHES := corner hd3 noise supply
 
-.PHONY: all netlist seq main test tcltest signoff pending clean
+.PHONY: all deps netlist seq main test tcltest signoff pending clean
 all: main
+
+# Debian packages that the project calls (make, tcl), installed when missing; the design
+# tools (ngspice, Icarus, Yosys, xschem, signoff) and the kit come with the machine.
+deps:
+	@for deb in make tcl; do \
+	    dpkg-query -W -f='$${Status}' $$deb 2>/dev/null | grep -q "install ok installed" || \
+	    { DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb || \
+	      { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb; }; }; \
+	done
+	@for tool in ngspice iverilog yosys xschem signoff tclsh; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not on the path" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the kit is not at PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 
 netlist: $(NETLISTS)
 
@@ -25,13 +37,24 @@ build/%.spice: cells/%.sch cells/%.sym
 
 -include mk/seq.mk
 
-main: netlist seq
+main: deps netlist seq
 	@for b in $(MAIN_BENCHES); do \
 	    echo "== $$b (tt)"; \
 	    signoff sim signoff/tunella.toml $$b --corner tt --samples 0 || exit 1; \
 	done
 
-test: tcltest signoff pending
+# tcltest, then signoff run, whole, on each configuration in signoff/, then the open items;
+# the open items are printed whatever the verdict, and any failure fails the target.
+test: deps netlist seq
+	@status=0; \
+	echo "== tcltest"; tclsh tests/all.tcl || status=1; \
+	for c in signoff/*.toml; do \
+	    case $$c in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c || status=1; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; \
+	exit $$status
 
 tcltest:
 	tclsh tests/all.tcl

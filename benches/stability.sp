@@ -6,10 +6,13 @@
 * the cell's Miller capacitors from the loop): the CMFB output CMOk is held by a 1 F capacitor (to ground, through the ammeter vmk) and
 * joined to the load gates CMGk only at DC (1 GH); a test current goes into CMGk. The
 * loop gain is T = -(returned current)/(injected current), positive at DC for negative
-* feedback (design review DR-4). Loops, each an .ac run:
+* feedback (design review DR-4); the sweep starts at 0.1 Hz, below the CM loops' dominant
+* poles (an output node's CM resistance is cascoded). Loops, each an .ac run:
 *   node1  all three CMFB lines on node 1 (cells 1, 3, 4) together: T = -mean of returns
 *   node2  the output node's only loop (cell 2)
 *   cell1, cell3, cell4  one node-1 cell's loop, the other two left open
+* Every other loop is closed during a run (node 1's three while node 2 is measured, the
+* output node's while node 1's are).
 * meas/pm.tcl reports each PM (pm_<loop>_deg) and the least (pm_deg), or -180 where
 * T(0) <= 1 or T(0) < 0. The tail current at the copy's operating point is printed.
 
@@ -21,7 +24,9 @@ xbq_h vdd 0 inp_h inn_h outp_h outn_h tq1 th2 th3 th4 ch1 ch2 ch3 ch4 vcm_h rst_
 + cmo1 cmg1 cmo2 cmg2 cmo3 cmg3 cmo4 cmg4 biquad_core
 cloadp_h outp_h 0 0.1p
 cloadn_h outn_h 0 0.1p
-* the breaks: 1 nH and 1 fF while the core settles in transient, then 1 GH and 1 F
+* the breaks: 1 nH and 1 fF close a loop (as in the transient that settles the core);
+* 1 GH and 1 F break it for the .ac run that measures it. A loop not under test stays
+* closed, but for the siblings on node 1 of a cell measured alone, which stay open.
 lb1 cmo1 cmg1 1n
 cb1 cmo1 cb1 1f
 vm1 cb1 0 0
@@ -44,41 +49,48 @@ save v(vbn_c)
 tran 5n 50u 0 20n
 meas tran vbn_settled avg v(vbn_c) from=40u to=50u
 alter vhold dc = vbn_settled
-alter lb1 = 1g
-alter lb2 = 1g
-alter lb3 = 1g
-alter lb4 = 1g
-alter cb1 = 1
-alter cb2 = 1
-alter cb3 = 1
-alter cb4 = 1
 * save everything again for the analyses of the held copy
 delete all
 op
 let itail_op_ua = i(vth1)*1e6
 print itail_op_ua
-* node 1 whole: cells 1, 3, 4 at once
+* node 1 whole: cells 1, 3, 4 broken and driven together; cell 2 (the output node) closed
+alter lb1 = 1g
+alter lb3 = 1g
+alter lb4 = 1g
+alter cb1 = 1
+alter cb3 = 1
+alter cb4 = 1
 alter ii1 acmag = 1
 alter ii3 acmag = 1
 alter ii4 acmag = 1
-ac dec 20 1k 100meg
+ac dec 20 0.1 100meg
 let t_node1 = -(i(vm1) + i(vm3) + i(vm4))/3
-* cell 1 alone
+* each node-1 cell alone: its siblings broken and left open, cell 2 closed
 alter ii3 acmag = 0
 alter ii4 acmag = 0
-ac dec 20 1k 100meg
+ac dec 20 0.1 100meg
 let t_cell1 = -i(vm1)
 alter ii1 acmag = 0
 alter ii3 acmag = 1
-ac dec 20 1k 100meg
+ac dec 20 0.1 100meg
 let t_cell3 = -i(vm3)
 alter ii3 acmag = 0
 alter ii4 acmag = 1
-ac dec 20 1k 100meg
+ac dec 20 0.1 100meg
 let t_cell4 = -i(vm4)
+* node 2: cell 2 broken and driven; node 1's three loops closed again
 alter ii4 acmag = 0
+alter lb1 = 1n
+alter lb3 = 1n
+alter lb4 = 1n
+alter cb1 = 1f
+alter cb3 = 1f
+alter cb4 = 1f
+alter lb2 = 1g
+alter cb2 = 1
 alter ii2 acmag = 1
-ac dec 20 1k 100meg
+ac dec 20 0.1 100meg
 let t_node2 = -i(vm2)
 let t_node1 = ac1.t_node1
 let t_cell1 = ac2.t_cell1

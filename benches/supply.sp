@@ -5,13 +5,18 @@
 * (design review DR-3). idd_ua is the mean supply current over the 20 us that start
 * 10 us after READY rises, the clock running.
 
+* A 1 Tohm shunt on every node (1 pA per volt): without it a Newton step at a clock
+* edge met NaN in a MOS model of the clock gate and the run stopped on 'timestep too small'
+* (docs/failures.md); against a supply current of microamperes it counts for nothing.
+.option rshunt=1e12
+
 .include macro.spice
 .include ../build/seq_wake_gates.spice
 vvd vdiff 0 0
 
 .control
 save i(vvdd) v(ready)
-tran 5n 70u 0 20n
+tran 5n 65u 0 20n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 10u
 let t_to = t_ready + 30u

@@ -92,50 +92,55 @@ C {lab_pin.sym} 880 640 0 0 {name=l62 sig_type=std_logic lab=vbpt}
 C {lab_pin.sym} 920 610 0 0 {name=l63 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 640 0 0 {name=l64 sig_type=std_logic lab=VDDA}
 T {VCM source: 4/10, 0.4 of a tail unit, 0.1 uA} 990 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=vn1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=vn1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l65 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 880 800 0 0 {name=l66 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 920 830 0 0 {name=l67 sig_type=std_logic lab=vn1}
 C {lab_pin.sym} 920 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {VCM diode 2 x (0.15/10): 0.45 V at tt, 0.51 V at ss 0 C, 0.40 V at ff 70 C (gm_cell allows 0.40-0.54 / 0.37-0.74 / 0.34-0.93)} 990 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 960 0 0 {name=vn2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCM diode 3 x (0.3/10), strong inversion near its zero-TC point: 0.45 / 0.49 / 0.41 V at tt / ss 0 C / ff 70 C (gm_cell allows 0.37-0.74 / 0.40-0.54 / 0.34-0.93)} 990 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 960 0 0 {name=vn2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l69 sig_type=std_logic lab=vn1}
 C {lab_pin.sym} 880 960 0 0 {name=l70 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 920 990 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 990 0 0 {name=l71 sig_type=std_logic lab=vn2}
 C {lab_pin.sym} 920 960 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 1120 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1090 0 0 {name=l73 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 900 1150 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {1 pF keeps VCM quiet (it biases the cascodes and the CMFB)} 990 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1280 0 0 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1310 0 0 {name=l75 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 880 1280 0 0 {name=l76 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1250 0 0 {name=l77 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 1280 0 0 {name=l78 sig_type=std_logic lab=VDDA}
-T {enb = not EN_A} 990 1270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1440 0 0 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1410 0 0 {name=l79 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1120 0 0 {name=vn3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1090 0 0 {name=l73 sig_type=std_logic lab=vn2}
+C {lab_pin.sym} 880 1120 0 0 {name=l74 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 920 1150 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1120 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 1280 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1250 0 0 {name=l77 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 900 1310 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {1 pF keeps VCM quiet (it biases the cascodes and the CMFB)} 990 1270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1440 0 0 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l79 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 880 1440 0 0 {name=l80 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1470 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1440 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=pd1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1630 0 0 {name=l83 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 920 1410 0 0 {name=l81 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 920 1440 0 0 {name=l82 sig_type=std_logic lab=VDDA}
+T {enb = not EN_A} 990 1430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 0 {name=l83 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 880 1600 0 0 {name=l84 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1570 0 0 {name=l85 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 1600 0 0 {name=l86 sig_type=std_logic lab=VDDA}
-T {power-down: diode line to VDDA} 990 1590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1760 0 0 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1790 0 0 {name=l87 sig_type=std_logic lab=vbpt}
+C {lab_pin.sym} 920 1630 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1600 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1760 0 0 {name=pd1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1790 0 0 {name=l87 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 880 1760 0 0 {name=l88 sig_type=std_logic lab=EN_A}
 C {lab_pin.sym} 920 1730 0 0 {name=l89 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 1760 0 0 {name=l90 sig_type=std_logic lab=VDDA}
-T {power-down: tail line to VDDA} 990 1750 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=pd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l91 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1780 0 0 0 {name=l92 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1820 30 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 0 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {power-down: VCM to VSS} 1890 -10 0 0 0.25 0.25 {}
+T {power-down: diode line to VDDA} 990 1750 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 0 {name=l91 sig_type=std_logic lab=vbpt}
+C {lab_pin.sym} 1780 0 0 0 {name=l92 sig_type=std_logic lab=EN_A}
+C {lab_pin.sym} 1820 -30 0 0 {name=l93 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 0 0 0 {name=l94 sig_type=std_logic lab=VDDA}
+T {power-down: tail line to VDDA} 1890 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=pd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=l95 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1780 160 0 0 {name=l96 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 190 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 160 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {power-down: VCM to VSS} 1890 150 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -400 30 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=EN_A}
