@@ -5,10 +5,11 @@
 * (design review DR-3). idd_ua is the mean supply current over the 20 us that start
 * 10 us after READY rises, the clock running.
 
-* A 1 Tohm shunt on every node (1 pA per volt): without it a Newton step at a clock
-* edge met NaN in a MOS model of the clock gate and the run stopped on 'timestep too small'
-* (docs/failures.md); against a supply current of microamperes it counts for nothing.
-.option rshunt=1e12
+* With the gate-level sequencer a Newton step at a clock edge can meet NaN in a MOS model
+* (first seen at the clock gate) and stop the run on 'timestep too small' (docs/failures.md).
+* Tighter steps keep it off: second-order gear at most, a 10 ns step limit, abstol 10 fA,
+* vntol 0.1 uV, and a 1 Tohm shunt on every node (1 pA per volt, nothing against microamperes).
+.option rshunt=1e12 maxord=2 abstol=1e-14 vntol=1e-7
 
 .include macro.spice
 .include ../build/seq_wake_gates.spice
@@ -16,7 +17,7 @@ vvd vdiff 0 0
 
 .control
 save i(vvdd) v(ready)
-tran 5n 65u 0 20n
+tran 5n 65u 0 10n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 10u
 let t_to = t_ready + 30u

@@ -78,7 +78,7 @@ N -20 320 -60 320 {lab=CMG}
 C {lab_pin.sym} -60 320 0 0 {name=l69 sig_type=std_logic lab=CMG}
 N 20 320 70 320 {lab=VSS}
 C {lab_pin.sym} 70 320 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {load, I_tail/2: W/L 0.2 keeps VG >= 0.17 V (ff 70 C); 20 um2: 12% of the flicker at 1 kHz, sigma(VT) 0.9 mV} 160 300 0 0 0.2 0.2 {}
+T {load, I_tail/2: W/L 0.2 keeps CMG >= 0.17 V (ff 70 C); 20 um2: 12% of the flicker at 1 kHz, sigma(VT) 0.9 mV} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MLC2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 430 20 410 {lab=OUTN}
 C {lab_pin.sym} 20 410 0 1 {name=l75 sig_type=std_logic lab=OUTN}
@@ -128,7 +128,7 @@ N 1480 -140 1440 -140 {lab=VCM}
 C {lab_pin.sym} 1440 -140 0 0 {name=l119 sig_type=std_logic lab=VCM}
 N 1520 -140 1570 -140 {lab=ICM}
 C {lab_pin.sym} 1570 -140 0 1 {name=l121 sig_type=std_logic lab=ICM}
-T {reference side (two devices like MC1, MC2): I_tail/2 at balance into MD; output CM up -> more current here -> VG up: negative feedback} 1660 -160 0 0 0.2 0.2 {}
+T {reference side (two devices like MC1, MC2): I_tail/2 at balance into MD; output CM up -> more current here -> CMO, CMG up: negative feedback} 1660 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MC4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1520 -30 1520 -50 {lab=ICM}
 C {lab_pin.sym} 1520 -50 0 1 {name=l125 sig_type=std_logic lab=ICM}
@@ -154,7 +154,7 @@ N 1500 290 1500 270 {lab=CMG}
 C {lab_pin.sym} 1500 270 0 1 {name=l145 sig_type=std_logic lab=CMG}
 N 1500 350 1500 370 {lab=OUTP}
 C {lab_pin.sym} 1500 370 0 1 {name=l147 sig_type=std_logic lab=OUTP}
-T {150 fF OUTP to CMG (VG): CM Miller feedback: CM loop PM about 60 deg or more for one cell or three on a node; differential: 150 fF per side to ground (counts in C)} 1660 300 0 0 0.2 0.2 {}
+T {150 fF OUTP to CMG: CM Miller feedback: CM loop PM about 60 deg or more for one cell or three on a node; differential: 150 fF per side to ground (counts in C)} 1660 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 460 0 0 {name=CFN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 1500 430 1500 410 {lab=CMG}
 C {lab_pin.sym} 1500 410 0 1 {name=l151 sig_type=std_logic lab=CMG}

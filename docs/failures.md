@@ -82,6 +82,24 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **The stability transient stopped at its first time point.** Cause: the 1 GH / 1 F loop
   breaks in a transient. Fix: 1 nH / 1 fF during the transient, altered to 1 GH / 1 F
   before the .op and .ac runs.
+- **The supply bench (gate-level sequencer, 65 us) stopped on 'timestep too small' at
+  5.7, 8.5 and 18.5 us as its options changed.** Cause: a Newton step at a clock edge met NaN
+  in a MOS model (ngspice's debug output showed NaN first on the nodes that follow VCM; the
+  node ngspice blamed was the clock gate's inner node); chgtol = 1e-15 (from the sequencer's
+  own tests) and a 1 Tohm shunt on every node each moved the failure later without removing
+  it. Fix: tighter steps in that deck (maxord 2, 10 ns step limit, abstol 10 fA, vntol
+  0.1 uV, the shunt), which ran a 30 us trial through; chgtol = 1e-15 is in every deck.
+- **Mismatch sample 14 of the corner bench stopped on 'timestep too small' at 11.3 us.**
+  Fix: chgtol = 1e-15 in [spice] options; the same sample then ran through.
+- **The stability bench read -180 deg (T(0) < 0) at tt and ss once its sweep started at
+  0.1 Hz.** Cause: while one loop was measured the other cells' loops were broken too, so
+  node 1's common mode floated and the outer path output -> gm3 -> node 1 -> gm2 -> output
+  set the sign at DC. Fix: every loop not under test stays closed (1 nH, 1 fF), but the
+  siblings on node 1 of a cell measured alone; least PM 57.5 deg (fast_hot).
+- **VCM was 0.555 V at ss 0 C** in the stability run's operating point, above the 0.54 V
+  that gm_cell allows there (the VCM diode 2 x (0.15/10) carried more current in the circuit
+  than in its block test), leaving the tails 0.14 V. Fix: a 3 x (0.3/10) diode near its zero-temperature-coefficient point:
+  0.45 / 0.49 / 0.41 V in the block test at tt / ss 0 C / ff 70 C.
 - **The tail ripple read 22 % peak to peak.** Cause: a few-ns current spike at each clock
   edge (VDDA dips as a Cs half is connected), which carries no charge to speak of. Fix:
   tail_ripple_pct is now the clock tone's peak to peak over the mean (0.03 % at tt); the raw
