@@ -7,9 +7,9 @@
 
 * With the gate-level sequencer a Newton step at a clock edge can meet NaN in a MOS model
 * (first seen at the clock gate) and stop the run on 'timestep too small' (docs/failures.md).
-* Tighter steps keep it off: second-order gear at most, a 10 ns step limit, abstol 10 fA,
-* vntol 0.1 uV, and a 1 Tohm shunt on every node (1 pA per volt, nothing against microamperes).
-.option rshunt=1e12 maxord=2 abstol=1e-14 vntol=1e-7
+* Beyond the shunt that every deck has, tighter steps keep it off here: second-order gear
+* at most, a 10 ns step limit, abstol 10 fA and vntol 0.1 uV.
+.option maxord=2 abstol=1e-14 vntol=1e-7
 
 .include macro.spice
 .include ../build/seq_wake_gates.spice

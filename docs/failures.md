@@ -88,7 +88,13 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   node ngspice blamed was the clock gate's inner node); chgtol = 1e-15 (from the sequencer's
   own tests) and a 1 Tohm shunt on every node each moved the failure later without removing
   it. Fix: tighter steps in that deck (maxord 2, 10 ns step limit, abstol 10 fA, vntol
-  0.1 uV, the shunt), which ran a 30 us trial through; chgtol = 1e-15 is in every deck.
+  0.1 uV, the shunt), which then ran through (4.55 uA); chgtol = 1e-15 is in every deck.
+- **The spur bench at slow_cold stopped on 'timestep too small' at 33.3 us** in the first
+  whole CI run (the same NaN). Trials of that deck to 40 us: abstol 10 fA with vntol 0.1 uV,
+  a 1 Tohm shunt on every node, or 2 ns clock edges each ran through; itl4 = 50 did not.
+  The first two also ran the whole 100 us. abstol and vntol cost 65 % more time points on a
+  corner deck, the shunt none (56,213 against 56,094). Fix: rshunt = 1e12 in [spice] options
+  for every deck; it adds about 1 pA per volt on each node, well under 1 nA in all.
 - **Mismatch sample 14 of the corner bench stopped on 'timestep too small' at 11.3 us.**
   Fix: chgtol = 1e-15 in [spice] options; the same sample then ran through.
 - **The stability bench read -180 deg (T(0) < 0) at tt and ss once its sweep started at
