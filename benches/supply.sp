@@ -5,11 +5,12 @@
 * (design review DR-3). idd_ua is the mean supply current over the 20 us that start
 * 10 us after READY rises, the clock running.
 
-* With the gate-level sequencer a Newton step at a clock edge can meet NaN in a MOS model
-* (first seen at the clock gate) and stop the run on 'timestep too small' (docs/failures.md).
-* Beyond the shunt that every deck has, tighter steps keep it off here: second-order gear
-* at most, a 10 ns step limit, abstol 10 fA and vntol 0.1 uV.
-.option maxord=2 abstol=1e-14 vntol=1e-7
+* Before the tail line lost its rhigh resistor, a Newton step at a clock edge met NaN and
+* stopped this run on 'timestep too small' (docs/failures.md).
+* The options with which this deck ran through: second-order gear at most, a 10 ns step
+* limit, abstol 10 fA, vntol 0.1 uV and a 1 Tohm shunt on every node (1 pA per volt,
+* nothing against microamperes).
+.option maxord=2 abstol=1e-14 vntol=1e-7 rshunt=1e12
 
 .include macro.spice
 .include ../build/seq_wake_gates.spice

@@ -172,12 +172,13 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1120 0 0 {name=cx model=cap_cmim w=1.14u l=1.14u
 C {lab_pin.sym} 1800 1090 0 0 {name=l119 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1800 1150 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {start-up: 2 fF (least MIM) charged to VDDA on phase 1 and dumped onto X on phase 2: ~4 nA (< 1% of I_PTAT)} 1890 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1280 0 0 {name=sx1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1280 0 0 {name=sx1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1310 0 0 {name=l121 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 1280 0 0 {name=l122 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1820 1250 0 0 {name=l123 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 1280 0 0 {name=l124 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1440 0 0 {name=sx2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up switches 0.15/1: tens of kohm spread the 2 fF transfer over about 0.1 ns (0.3/0.13 switched it in picoseconds, where ngspice's steps collapsed)} 1890 1270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1440 0 0 {name=sx2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1410 0 0 {name=l125 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 1780 1440 0 0 {name=l126 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1820 1470 0 0 {name=l127 sig_type=std_logic lab=X}

@@ -22,7 +22,8 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **Tail currents took over 40 us to settle at ss 0 C.** Cause: the tail line's filter
   resistor was a PMOS in triode with its gate at VSS; at the tail line's 0.6 V its VSG is
   near threshold at ss 0 C and its resistance runs to many megaohms. Fix: a 250 kohm rhigh
-  resistor (tails within 1 % at 22 us in the tt wakeup run).
+  resistor (tails within 1 % at 22 us in the tt wakeup run); that resistor went in turn
+  (see the NaN below): the line is now filtered by the diode's own 1/gm and the MIM.
 - **A PMOS-diode VCM generator gave 0.58 V at ss 0 C**, above the 0.54 V that gm_cell allows
   there. Fix: an NMOS diode 2 x (0.15/10) fed with 0.1 uA: 0.45 / 0.51 / 0.40 V at tt / ss 0 C
   / ff 70 C.
@@ -93,8 +94,26 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   whole CI run (the same NaN). Trials of that deck to 40 us: abstol 10 fA with vntol 0.1 uV,
   a 1 Tohm shunt on every node, or 2 ns clock edges each ran through; itl4 = 50 did not.
   The first two also ran the whole 100 us. abstol and vntol cost 65 % more time points on a
-  corner deck, the shunt none (56,213 against 56,094). Fix: rshunt = 1e12 in [spice] options
-  for every deck; it adds about 1 pA per volt on each node, well under 1 nA in all.
+  corner deck, the shunt none (56,213 against 56,094). With the shunt in every deck the next
+  whole CI run stopped instead in wakeup and stability at slow_cold (29.3 and 17.8 us): the
+  shunt only moved the NaN.
+- **First suspect: the kit's rhigh resistor (model r3_cmc) on the tail line.** The
+  stability deck at slow_cold stopped at 17.76 us (in 33 s); with that resistor replaced by
+  an ideal 250 kohm it ran through, and ngspice had printed r3_cmc's 'voltage is greater
+  than specified by vmax' warnings for it. Every kit resistor (rsil, rppd, rhigh) is r3_cmc;
+  with its body on VDDA, or a PMOS in its place, the held copy's operating point did not
+  converge. The resistor went: the line is filtered by the alpha diode's 1/gm (about
+  100 kohm) with the 4 pF MIM and the tails' gate capacitance. But the wakeup deck at
+  slow_cold then stopped at 1.91 us, so that was not the whole cause.
+- **The cause found: the start-up switched capacitor (2 fF) in ref_scbeta.** The time
+  points before each stop showed the fastest nodes to be tx and X: the 2 fF capacitor
+  moved through 0.3/0.13 switches in picoseconds, at the clock edge where the runs stopped
+  (17.74 to 17.76 us in the stability deck; 1.90 to 1.91 us in the wakeup deck, where the
+  Schmitt trigger then flipped). Nearly any change moved these stops (a 0.37 ns shift of EN,
+  another option), so the stops are rare events of a stiff step, not a wrong circuit. Fix:
+  start-up switches 0.15/1 (tens of kilohms, about 0.1 ns); the two decks that stopped at
+  17.76 and 33.26 us ran through with only that change. The shunt came out of [spice]
+  options again (the supply deck keeps its own options).
 - **Mismatch sample 14 of the corner bench stopped on 'timestep too small' at 11.3 us.**
   Fix: chgtol = 1e-15 in [spice] options; the same sample then ran through.
 - **The stability bench read -180 deg (T(0) < 0) at tt and ss once its sweep started at
