@@ -33,7 +33,38 @@ statement of work is specification.md, beside the project.
 
 ## Results
 
-RESULTS_TABLE
+From the whole CI run of commit 94dbeab on 2026-12-25: `bash .ci/run` in a fresh clone with an
+empty HOME, which ran `make test` (tcltest 131 of 131 passed; `signoff run
+signoff/tunella.toml`: SIGNOFF OPEN, every failed item on signoff/pending). Everything is
+simulated from the schematics (xschem netlists and hand-written SPICE); no layout is
+extracted yet. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
+fast_hot (ff, 1.32 V, 70 C, bcs passives).
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| corner frequency, typical | 95 to 105 kHz | 99.64 kHz | | | met |
+| corner frequency, every corner | 88 to 112 kHz | 99.64 kHz | 95.17 kHz | 103.84 kHz | met (schematic; the extracted core is open) |
+| corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 96.50 to 102.09 kHz | | | met |
+| HD3, 20 mV pk at 20 kHz | >= 35 dBc | 47.99 dBc | 46.34 dBc | 50.33 dBc | met |
+| dynamic range, 1 to 200 kHz (.noise, reference's own noise excluded) | >= 38 dB | 44.14 dB (87.8 uV rms) | 44.84 dB (80.9 uV) | 43.21 dB (97.6 uV) | met |
+| wake-up | <= 60 us | 33.38 us | 33.38 us | 32.88 us | met (READY sets it; tails within 1 % at 10.4 / 12.4 / 7.9 us) |
+| power-down current | <= 200 nA | 6.2 nA | 0.46 nA | 184.3 nA | met (the gate-level sequencer leaks most of it) |
+| active supply current | <= 10 uA | 4.56 uA | | | met |
+| CMFB phase margin, least loop | >= 45 deg | 60.2 deg | 62.1 deg | 57.4 deg | met |
+| reference start-up, slow ramp / fast enable | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 28.0 ppm/C (99.57 / 99.64 / 99.76 kHz) | | | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 209 dBc | 196 dBc | 199 dBc | met (identical halves: numerical noise) |
+| clock spur, 5 mismatch samples (project row, stretch) | >= 55 dBc | 140.7 dBc worst | | | met |
+| model agreement; sequencer reset test, bench, flow, slack | | | | | open: their benches come later (signoff/pending) |
+
+Other figures of the same run: tail-current ripple at the clock 0.038 % peak to peak (tt)
+and 0.11 % at twice the clock; M2's current over Cs f dV 1.026 (tt); tail current at the
+noise bench's operating point 0.280 uA (tt); Q of the fitted response 0.713 (tt).
+
+Bench times in that run (8 runs at once on 8 cores, one thread each): corner 154 s
+(mean of 23 runs), hd3 161 s, wakeup 159 s, spur 217 s (2 ns steps), noise 65 s,
+stability 68 s, pdown 47 s, startup 211 s, supply 683 s (the sequencer as 35 kit cells of
+transistors), tempco 516 s (three corner runs in a row). CI wall time: 1264 s.
 
 ## Use
 
