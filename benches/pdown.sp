@@ -3,7 +3,7 @@
 * The whole macro with EN held low, the clock running, and seq_wake as the synthesised
 * netlist on the kit's cells (build/seq_wake_gates.spice), so that the always-on logic's
 * leakage is counted (design review DR-3). First an operating point with EN low; it must
-* converge by itself: meas/pdown.tcl fails the run if ngspice fell back to its transient
+* converge by itself: meas/opcheck.tcl (the bench's post) fails the run if ngspice fell back to its transient
 * operating point. Then 20 us of transient; ipd_na is the mean supply current over the
 * last 10 us.
 

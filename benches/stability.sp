@@ -3,8 +3,9 @@
 * benches/held.spice settles the reference core in a transient and holds its VBN_REF on a
 * second bias_dist that feeds biquad_core, with EN_A high and RST low as DC. There each
 * cell's CMFB line is broken as a current (a voltage break at the load gates would drop
-* the cell's Miller capacitors from the loop): the CMFB output CMOk is held by a 1 F capacitor (to ground, through the ammeter vmk) and
-* joined to the load gates CMGk only at DC (1 GH); a test current goes into CMGk. The
+* the cell's Miller capacitors from the loop): the CMFB output CMOk is held by a 1 F
+* capacitor (to ground, through the ammeter vmk) and joined to the load gates CMGk only at
+* DC (1 GH); a test current goes into CMGk. The
 * loop gain is T = -(returned current)/(injected current), positive at DC for negative
 * feedback (design review DR-4); the sweep starts at 0.1 Hz, below the CM loops' dominant
 * poles (an output node's CM resistance is cascoded). Loops, each an .ac run:

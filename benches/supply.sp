@@ -5,8 +5,8 @@
 * (design review DR-3). idd_ua is the mean supply current over the 20 us that start
 * 10 us after READY rises, the clock running.
 
-* Before the tail line lost its rhigh resistor, a Newton step at a clock edge met NaN and
-* stopped this run on 'timestep too small' (docs/failures.md).
+* Before ref_scbeta's start-up switches were slowed, a Newton step at a clock edge met NaN
+* and stopped this run on 'timestep too small' (docs/failures.md).
 * The options with which this deck ran through: second-order gear at most, a 10 ns step
 * limit, abstol 10 fA, vntol 0.1 uV and a 1 Tohm shunt on every node (1 pA per volt,
 * nothing against microamperes).
