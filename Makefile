@@ -4,15 +4,18 @@
 #   make test     tcltest, then signoff run on each configuration in signoff/, then
 #                 the open items (signoff/pending)
 #   make netlist  xschem netlists of the leaf cells into build/
+#   make layout   the drawn core (layout/core.tcl in Magic) into build/core.gds
 #   make seq      the sequencer's views (Icarus, Yosys netlist, its SPICE)
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ref_scbeta bias_dist gm_cell
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Leaf cells that signoff lists; core's netlist holds its two blocks, ref_scbeta and bias_dist.
+CELLS := core gm_cell
 NETLISTS := $(CELLS:%=build/%.spice)
 MAIN_BENCHES := corner hd3 noise supply
 
-.PHONY: all deps netlist seq main test tcltest signoff pending clean
+.PHONY: all deps netlist layout seq main test tcltest signoff pending clean
 all: main
 
 # Debian packages that the project calls (make, tcl), installed when missing; the design
@@ -23,7 +26,7 @@ deps:
 	    { DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb || \
 	      { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb; }; }; \
 	done
-	@for tool in ngspice iverilog yosys xschem signoff tclsh; do \
+	@for tool in ngspice iverilog yosys xschem magic signoff tclsh; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not on the path" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the kit is not at PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 
@@ -35,9 +38,28 @@ build/%.spice: cells/%.sch cells/%.sym
 	    -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/$*.xschem.log)" >&2; rm -f $@; exit 1; }
 
+build/core.spice: cells/ref_scbeta.sch cells/ref_scbeta.sym cells/bias_dist.sch cells/bias_dist.sym
+
+# The drawn core: Magic draws it from the kit's device generators in build/layout (its .mag
+# files and logs stay there) and writes build/core.gds, then extracts the netlist with
+# parasitic capacitance that the benches simulate, build/core_ext.spice (layout/extract.tcl).
+# Neither is ever committed.
+layout: build/core.gds build/core_ext.spice
+
+build/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && CORE_GDS=$(CURDIR)/build/core.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no build/core.gds (see build/layout/magic.log)" >&2; exit 1; }
+
+build/core_ext.spice: build/core.gds layout/extract.tcl
+	cd build/layout && CORE_EXT=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	@grep -q '^\.subckt core ' $@ || { echo "magic wrote no core netlist (see build/layout/extract.log)" >&2; rm -f $@; exit 1; }
+
 -include mk/seq.mk
 
-main: deps netlist seq
+main: deps netlist layout seq
 	@for b in $(MAIN_BENCHES); do \
 	    echo "== $$b (tt)"; \
 	    signoff sim signoff/tunella.toml $$b --corner tt --samples 0 || exit 1; \
@@ -45,7 +67,7 @@ main: deps netlist seq
 
 # tcltest, then signoff run, whole, on each configuration in signoff/, then the open items;
 # the open items are printed whatever the verdict, and any failure fails the target.
-test: deps netlist seq
+test: deps netlist layout seq
 	@status=0; \
 	echo "== tcltest"; tclsh tests/all.tcl || status=1; \
 	for c in signoff/*.toml; do \
@@ -59,7 +81,7 @@ test: deps netlist seq
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist seq
+signoff: netlist layout seq
 	@status=0; for c in signoff/*.toml; do \
 	    case $$c in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$c"; \

@@ -1,11 +1,12 @@
 * noise: dynamic range from .noise on the filter and bias distribution
 *
-* benches/held.spice settles the reference core in a transient and holds its VBN_REF on a
-* second bias_dist that feeds the biquad, with EN_A high and RST low as DC; .noise and .ac
-* run on that copy. The estimate excludes the reference's own noise (ref_scbeta is replaced
-* by the held VBN_REF), as the specification allows. meas/noise.tcl integrates the output
+* benches/held.spice settles the core in a transient and holds its VBN_REF on a second
+* core whose bias distribution feeds the biquad, with EN_A high and RST low as DC; .noise
+* and .ac run on that copy. The estimate excludes the reference's own noise (the held
+* source takes it), as the specification allows. meas/noise.tcl integrates the output
 * noise over 1 to 200 kHz and reports dr_db = 20 log(14.1 mV |H(1 kHz)| / vn) and
-* vn_uvrms. The tail current at the operating point is printed (itail_op_ua).
+* vn_uvrms. The tail current and VCM at the operating point are printed (itail_op_ua,
+* vcm_op_v: gm_cell's input and cascode bias, kept in view against its bounds, RV-5).
 
 .include ../spice/biquad.spice
 .include held.spice
@@ -25,7 +26,8 @@ alter vhold dc = vbn_settled
 delete all
 op
 let itail_op_ua = i(vth1)*1e6
-print itail_op_ua
+let vcm_op_v = v(vcm_h)
+print itail_op_ua vcm_op_v
 noise v(outp_h,outn_h) vin_h dec 20 100 1meg
 setplot noise1
 write noise_spec.raw onoise_spectrum

@@ -5,14 +5,16 @@
 * meas/spur.tcl reports 20 log(20 mV / largest differential tone at k x 2 MHz, k = 1..4)
 * over the last 50 us. With identical halves only mismatch turns the common-mode clock
 * ripple differential: the project's row clock_spur_mismatch runs this bench over
-* fixed-seed mismatch samples.
+* fixed-seed mismatch samples; it also reports the integrators' release step (RST_INT's
+* fall), differential and common mode, which only mismatch makes differential (review of
+* the first cut, RV-6).
 
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice
 vvd vdiff 0 0
 
 .control
-save v(outp) v(outn) v(ready)
+save v(outp) v(outn) v(ready) v(xdut.rst_int)
 tran 2n 100u 0 2n
-write spur.raw v(outp) v(outn) v(ready)
+write spur.raw v(outp) v(outn) v(ready) v(xdut.rst_int)
 .endc

@@ -1,7 +1,7 @@
 * stability: phase margin of every common-mode feedback loop of the biquad
 *
-* benches/held.spice settles the reference core in a transient and holds its VBN_REF on a
-* second bias_dist that feeds biquad_core, with EN_A high and RST low as DC. There each
+* benches/held.spice settles the core in a transient and holds its VBN_REF on a second
+* core whose bias distribution feeds biquad_core, with EN_A high and RST low as DC. There each
 * cell's CMFB line is broken as a current (a voltage break at the load gates would drop
 * the cell's Miller capacitors from the loop): the CMFB output CMOk is held by a 1 F
 * capacitor (to ground, through the ammeter vmk) and joined to the load gates CMGk only at

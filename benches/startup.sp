@@ -1,23 +1,29 @@
-* startup: the reference core after a slow supply ramp against a fast enable
+* startup: the reference core started three ways, against a fast enable
 *
-* The core alone (ref_scbeta + bias_dist), twice: copy f is enabled at once with its
-* supply at 1.13 us; copy s has its supply and enable ramp from 0 over 100 us. Both run
-* to 160 us with the clock running. Each tail is held at 0.8 V (about where a pair's common
-* source sits) and tail 1 is measured. iref_ratio = I_s / I_f (last 10 us). The reference
-* current is also compared with what the design expects, Cs f dV with dV = VDDA - VR
-* and Cs the two halves as the kit's model gives them at this corner (a replica measured
-* in the same run): i_m2_over_isc is M2's current over Cs f dV (design review DR-1).
-* A reference current under half of Cs f n UT ln K (n = 1.2) in either copy fails the
-* bench: it prints no ratio.
+* The core alone (cell core: ref_scbeta + bias_dist), two copies on the same clock:
+*   f  supply and enable at once at 1.13 us (the fast enable); at 50 us EN_A falls for 20 us
+*      (the power-down switches take every gate line to its rail: the loop is held at zero
+*      current), then rises at 70 us with VDDA still up: a start from the zero-current
+*      state, which needs the start-up branch (review of the first cut, RV-2);
+*   s  supply and enable ramp together from 0 over 100 us.
+* Each tail is held at 0.8 V (about where a pair's common source sits); tail 1 is measured.
+* Ratios: s over f, both over 150 to 160 us; and f after its release (120 to 130 us, 50 to
+* 60 us after it: within the 60 us wake-up budget) over f before its hold (40 to 50 us).
+* iref_ratio is the one further from 1. A current under half of what the design expects
+* (Cs f n UT ln K / alpha in a tail, n = 1.2) in any of these windows has not started: the
+* bench then prints no ratio, which fails the row.
+* i_m2_over_isc is M2's current, as the bias copy gives it (alpha = 2 times tail 1), over
+* Cs f dV, dV = VDDA - VR and Cs the two halves as the kit's model gives them at this corner
+* (a replica measured in the same run) (design review DR-1).
 
 vvdd vdd 0 {vdd}
 vck1 ck1 0 pulse(0 {vdd} 10n 5n 5n 225n 500n)
 vck2 ck2 0 pulse(0 {vdd} 260n 5n 5n 225n 500n)
 
-* fast enable
+* f: fast enable, then held at zero current from 50 to 70 us with VDDA up, then released
 vsf vdda_f 0 pwl(0 0 1.13u 0 1.135u {vdd})
-xref_f vdda_f 0 ck1 ck2 vdda_f vbn_f ok_f ref_scbeta
-xbias_f vdda_f 0 vdda_f vbn_f tf1 tf2 tf3 tf4 cf1 cf2 cf3 cf4 vcm_f bias_dist
+vef en_f 0 pwl(0 0 1.13u 0 1.135u {vdd} 50u {vdd} 50.005u 0 70u 0 70.005u {vdd})
+xcf vdda_f 0 ck1 ck2 en_f vbn_f ok_f tf1 tf2 tf3 tf4 cf1 cf2 cf3 cf4 vcm_f core
 vtf1 tf1 0 0.8
 vtf2 tf2 0 0.8
 vtf3 tf3 0 0.8
@@ -27,10 +33,9 @@ vcf2 cf2 0 0.8
 vcf3 cf3 0 0.8
 vcf4 cf4 0 0.8
 
-* slow ramp of supply and enable together
+* s: slow ramp of supply and enable together
 vss vdda_s 0 pwl(0 0 100u {vdd})
-xref_s vdda_s 0 ck1 ck2 vdda_s vbn_s ok_s ref_scbeta
-xbias_s vdda_s 0 vdda_s vbn_s ts1 ts2 ts3 ts4 cs1 cs2 cs3 cs4 vcm_s bias_dist
+xcs vdda_s 0 ck1 ck2 vdda_s vbn_s ok_s ts1 ts2 ts3 ts4 cs1 cs2 cs3 cs4 vcm_s core
 vts1 ts1 0 0.8
 vts2 ts2 0 0.8
 vts3 ts3 0 0.8
@@ -45,21 +50,23 @@ btk tkel 0 V = temper + 273.15
 
 * replica of one Cs half, charged by a 1 V/us ramp: its current is its capacitance (F/us)
 vcr rc 0 pwl(0 0 1u 1)
-xcr rc 0 cap_cmim w=29.2u l=29.2u m=1
+xcr rc 0 cap_cmim w=29.6u l=29.6u m=1
 
 .control
-save i(vtf1) i(vts1) v(vdda_f) v(xref_f.vr) @n.xref_f.xm2.nsg13_lv_pmos[ids] i(vcr) v(tkel)
+save i(vtf1) i(vts1) v(vdda_f) v(xcf.xref.vr) i(vcr) v(tkel)
 tran 5n 160u 0 20n
 meas tran cs_half avg i(vcr) from=0.2u to=0.8u
 meas tran itail_f avg i(vtf1) from=150u to=160u
 meas tran itail_s avg i(vts1) from=150u to=160u
+meas tran itail_f_before avg i(vtf1) from=40u to=50u
+meas tran itail_f_after avg i(vtf1) from=120u to=130u
+meas tran itail_f_held avg i(vtf1) from=60u to=70u
 meas tran vdda_avg avg v(vdda_f) from=150u to=160u
-meas tran vr_avg avg v(xref_f.vr) from=150u to=160u
+meas tran vr_avg avg v(xcf.xref.vr) from=150u to=160u
 let dv = vdda_avg - vr_avg
-meas tran im2 avg @n.xref_f.xm2.nsg13_lv_pmos[ids] from=150u to=160u
 let cs = -2*cs_half*1e-6
 let isc = cs*2e6*dv
-let i_m2_over_isc = abs(im2)/isc
+let i_m2_over_isc = 2*abs(itail_f)/isc
 print i_m2_over_isc
 meas tran tkel avg v(tkel) from=0 to=1u
 let ut = 1.380649e-23*tkel/1.602177e-19
@@ -68,15 +75,33 @@ let iexp = cs*2e6*1.2*ut*log(24)
 let half = 0.25*iexp
 let ia = itail_f
 let ib = itail_s
-print ia ib iexp
+let i0 = itail_f_before
+let i1 = itail_f_after
+let held_pct = 100*itail_f_held/itail_f_before
+print ia ib i0 i1 iexp held_pct
 if ia < half
   echo "startup: the fast-enable copy's tail current is under half of what the design expects"
 else
   if ib < half
     echo "startup: the slow-ramp copy's tail current is under half of what the design expects"
   else
-    let iref_ratio = ib/ia
-    print iref_ratio
+    if i0 < half
+      echo "startup: the fast-enable copy had not started before its hold"
+    else
+      if i1 < half
+        echo "startup: released from zero current, the reference did not start within the wake-up budget"
+      else
+        let ratio_s = ib/ia
+        let ratio_z = i1/i0
+        print ratio_s ratio_z
+        if abs(ratio_z - 1) > abs(ratio_s - 1)
+          let iref_ratio = ratio_z
+        else
+          let iref_ratio = ratio_s
+        end
+        print iref_ratio
+      end
+    end
   end
 end
 .endc

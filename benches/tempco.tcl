@@ -4,8 +4,9 @@
 #                                    and SIGNOFF_DIR set; from the project's root)
 #
 # Runs the corner bench (benches/corner.sp, whole macro in transient) at 0, 27 and 70 C
-# with the corner's models, supply and netlist, one ngspice run after the other, measures
-# each fc with meas/corner.tcl and the box-method coefficient with meas/tempco.tcl:
+# with the corner's models, supply and netlist, the three ngspice runs side by side (three
+# processes, one thread each: review of the first cut, RV-7), measures each fc with
+# meas/corner.tcl and the box-method coefficient with meas/tempco.tcl:
 # tc_ppm_per_c = (max - min)/(mean x 70 C). Prints fc_0c_hz, fc_27c_hz, fc_70c_hz and
 # tc_ppm_per_c. Any ngspice error, or a measurement that fails, ends the command with a
 # non-zero exit and no coefficient.
@@ -50,25 +51,38 @@ set body [join [flatten [file join $root benches corner.sp]] \n]
 # ngspice lowers the case of a path in sim_args: give Icarus a link in the run's folder
 set body [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $body {sim_args=["./seq_wake.vvp"]}]
 
-set fcs {}
-foreach temp {0 27 70} {
+# One folder and deck a temperature, then the three runs at once; each writes its exit
+# status beside its log.
+set temps {0 27 70}
+set jobs {}
+foreach temp $temps {
     set run [file join $dir t$temp]
     file mkdir $run
-    file delete [file join $run seq_wake.vvp]
+    file delete [file join $run seq_wake.vvp] [file join $run status]
     file link -symbolic [file join $run seq_wake.vvp] [file join $root build seq_wake.vvp]
     if {![regsub -line {^\.temp .*$} $header ".temp $temp" text]} {
         puts stderr "error: tempco.tcl: the header sets no .temp"
         exit 1
     }
-    set deck [file join $run corner.sp]
-    set f [open $deck w]
+    set f [open [file join $run corner.sp] w]
     puts $f "* corner at $temp C for the tempco bench\n$text.include $env(SIGNOFF_NETLIST)\n$body\n.end"
     close $f
+    lappend jobs "(cd '$run' && ngspice -b corner.sp > run.log 2>&1; echo \$? > status) &"
+}
+exec sh -c "[join $jobs { }] wait"
+
+set fcs {}
+foreach temp $temps {
+    set run [file join $dir t$temp]
     set log [file join $run run.log]
-    set code [catch {exec -ignorestderr sh -c "cd '$run' && ngspice -b corner.sp > run.log 2>&1"} message]
+    if {![file exists [file join $run status]]} {
+        puts stderr "error: tempco.tcl: the run at $temp C left no exit status; see $log"
+        exit 1
+    }
     set text [slurp $log]
-    if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted} $text bad]} {
-        puts stderr "error: tempco.tcl: ngspice at $temp C: [string trim [expr {$code ? $message : $bad}]]; see $log"
+    set code [string trim [slurp [file join $run status]]]
+    if {$code != 0 || [regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted} $text bad]} {
+        puts stderr "error: tempco.tcl: ngspice at $temp C: [string trim [expr {$code != 0 ? "exit $code" : $bad}]]; see $log"
         exit 1
     }
     set code [catch {exec tclsh [file join $root meas corner.tcl] raw=[file join $run corner.raw] \

@@ -4,145 +4,265 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=ca l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN_REF}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ca}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {NMOS copy of M3: same 4 x (4/10) stack and gm/I (~10), 160 um2: copy error 1.4% at 3 sigma, not divided by ln K} 90 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=cb l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=ca}
-C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=VBN_REF}
-C {lab_pin.sym} 20 190 0 0 {name=l7 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=cc l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l9 sig_type=std_logic lab=cb}
-C {lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=VBN_REF}
-C {lab_pin.sym} 20 350 0 0 {name=l11 sig_type=std_logic lab=cc}
-C {lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=cd l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l13 sig_type=std_logic lab=cc}
-C {lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=VBN_REF}
-C {lab_pin.sym} 20 510 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 480 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=d1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l17 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 610 0 0 {name=l19 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-T {alpha diode, unit 1 of 2 (the tails' unit)} 90 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=d2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l21 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 770 0 0 {name=l23 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 800 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {alpha diode, unit 2 of 2} 90 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=ct model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l25 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 0 990 0 0 {name=l26 sig_type=std_logic lab=VDDA}
-T {Ct 4 pF MIM to VDDA: with the diode's 1/gm and the line's gate capacitance a pole near 150 kHz against the 2 MHz ripple; returns to VDDA (DR-1 rule). No resistor: the kit's r3_cmc resistor met NaN at clock edges (docs/failures.md)} 90 950 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=t1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1150 0 0 {name=l27 sig_type=std_logic lab=ITAIL1}
-C {lab_pin.sym} -20 1120 0 0 {name=l28 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 1090 0 0 {name=l29 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1120 0 0 {name=l30 sig_type=std_logic lab=VDDA}
-T {tail unit 10/10: 100 um2, W >= 2 um (DR-6), gm/I ~19, Vdsat ~0.1 V; I_PTAT/alpha = 0.26 uA (ITAIL1..4 into the pairs, ICM1..4 into the CMFB)} 90 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=t2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1310 0 0 {name=l31 sig_type=std_logic lab=ITAIL2}
-C {lab_pin.sym} -20 1280 0 0 {name=l32 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 1250 0 0 {name=l33 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1280 0 0 {name=l34 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=t3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l35 sig_type=std_logic lab=ITAIL3}
-C {lab_pin.sym} -20 1440 0 0 {name=l36 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 1410 0 0 {name=l37 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1440 0 0 {name=l38 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=t4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=l39 sig_type=std_logic lab=ITAIL4}
-C {lab_pin.sym} -20 1600 0 0 {name=l40 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 1570 0 0 {name=l41 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1600 0 0 {name=l42 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=c1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l43 sig_type=std_logic lab=ICM1}
-C {lab_pin.sym} -20 1760 0 0 {name=l44 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 20 1730 0 0 {name=l45 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1760 0 0 {name=l46 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=c2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l47 sig_type=std_logic lab=ICM2}
-C {lab_pin.sym} 880 0 0 0 {name=l48 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 920 -30 0 0 {name=l49 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 0 0 0 {name=l50 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 160 0 0 {name=c3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 190 0 0 {name=l51 sig_type=std_logic lab=ICM3}
-C {lab_pin.sym} 880 160 0 0 {name=l52 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 920 130 0 0 {name=l53 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 160 0 0 {name=l54 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 320 0 0 {name=c4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 350 0 0 {name=l55 sig_type=std_logic lab=ICM4}
-C {lab_pin.sym} 880 320 0 0 {name=l56 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 920 290 0 0 {name=l57 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 320 0 0 {name=l58 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 480 0 0 {name=v l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 510 0 0 {name=l59 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 880 480 0 0 {name=l60 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 920 450 0 0 {name=l61 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 480 0 0 {name=l62 sig_type=std_logic lab=VDDA}
-T {VCM source: 4/10, 0.4 of a tail unit, 0.1 uA} 990 470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=vn1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 610 0 0 {name=l63 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 880 640 0 0 {name=l64 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 920 670 0 0 {name=l65 sig_type=std_logic lab=vn1}
-C {lab_pin.sym} 920 640 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {VCM diode 3 x (0.3/10), strong inversion near its zero-TC point: 0.45 / 0.49 / 0.41 V at tt / ss 0 C / ff 70 C (gm_cell allows 0.37-0.74 / 0.40-0.54 / 0.34-0.93)} 990 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=vn2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l67 sig_type=std_logic lab=vn1}
-C {lab_pin.sym} 880 800 0 0 {name=l68 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 920 830 0 0 {name=l69 sig_type=std_logic lab=vn2}
-C {lab_pin.sym} 920 800 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 960 0 0 {name=vn3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 930 0 0 {name=l71 sig_type=std_logic lab=vn2}
-C {lab_pin.sym} 880 960 0 0 {name=l72 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 920 990 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 960 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 1120 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1090 0 0 {name=l75 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 900 1150 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {1 pF keeps VCM quiet (it biases the cascodes and the CMFB)} 990 1110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1280 0 0 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1310 0 0 {name=l77 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 880 1280 0 0 {name=l78 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1250 0 0 {name=l79 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 1280 0 0 {name=l80 sig_type=std_logic lab=VDDA}
-T {enb = not EN_A} 990 1270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1440 0 0 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1410 0 0 {name=l81 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 880 1440 0 0 {name=l82 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1470 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1440 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1630 0 0 {name=l85 sig_type=std_logic lab=vbpt}
-C {lab_pin.sym} 880 1600 0 0 {name=l86 sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 920 1570 0 0 {name=l87 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 1600 0 0 {name=l88 sig_type=std_logic lab=VDDA}
-T {power-down: diode and tail line to VDDA} 990 1590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1760 0 0 {name=pd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1730 0 0 {name=l89 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 880 1760 0 0 {name=l90 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 920 1790 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1760 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {power-down: VCM to VSS} 990 1750 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=VDDA}
-C {iopin.sym} -400 30 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -400 60 0 0 {name=p2 lab=EN_A}
-C {ipin.sym} -400 90 0 0 {name=p3 lab=VBN_REF}
-C {opin.sym} -400 120 0 0 {name=p4 lab=ITAIL1}
-C {opin.sym} -400 150 0 0 {name=p5 lab=ITAIL2}
-C {opin.sym} -400 180 0 0 {name=p6 lab=ITAIL3}
-C {opin.sym} -400 210 0 0 {name=p7 lab=ITAIL4}
-C {opin.sym} -400 240 0 0 {name=p8 lab=ICM1}
-C {opin.sym} -400 270 0 0 {name=p9 lab=ICM2}
-C {opin.sym} -400 300 0 0 {name=p10 lab=ICM3}
-C {opin.sym} -400 330 0 0 {name=p11 lab=ICM4}
-C {opin.sym} -400 360 0 0 {name=p12 lab=VCM}
-T {bias_dist: copies I_PTAT from VBN_REF (same NMOS stack as M3/M4) into an alpha = 2 PMOS diode array; every tail is one unit: I_tail = I_PTAT/2} -400 450 0 0 0.3 0.3 {}
-T {the tail gate line vbpt is filtered by the alpha diode's own resistance (1/gm, about 100 kohm) and a MIM to VDDA (clock ripple); power-down pulls it to VDDA, VCM to VSS} -400 480 0 0 0.3 0.3 {}
+N 0 0 3140 0 {}
+N 0 780 3140 780 {}
+N 320 200 340 200 {}
+N 340 200 340 150 {}
+N 340 150 320 150 {}
+N 320 170 320 150 {}
+N 320 150 320 0 {}
+N 480 200 500 200 {}
+N 500 200 500 150 {}
+N 500 150 480 150 {}
+N 480 170 480 150 {}
+N 480 150 480 0 {}
+N 280 200 260 200 {}
+N 260 200 260 300 {}
+N 320 230 320 300 {}
+N 440 200 420 200 {}
+N 420 200 420 300 {}
+N 480 230 480 300 {}
+N 320 300 320 330 {}
+N 320 390 320 410 {}
+N 320 470 320 490 {}
+N 320 550 320 570 {}
+N 320 630 320 650 {}
+N 320 360 340 360 {}
+N 320 440 340 440 {}
+N 320 520 340 520 {}
+N 320 600 340 600 {}
+N 320 680 340 680 {}
+N 340 680 340 730 {}
+N 340 730 320 730 {}
+N 320 710 320 730 {}
+N 320 730 320 780 {}
+N 340 360 340 440 {}
+N 340 440 340 520 {}
+N 340 520 340 600 {}
+N 340 600 340 680 {}
+N 280 360 220 360 {}
+N 280 440 220 440 {}
+N 280 520 220 520 {}
+N 280 600 220 600 {}
+N 280 680 220 680 {}
+N 220 360 220 440 {}
+N 220 440 220 520 {}
+N 220 520 220 600 {}
+N 220 600 220 680 {}
+N 120 520 220 520 {}
+N 580 90 580 0 {}
+N 580 150 580 300 {}
+N 760 200 780 200 {}
+N 780 200 780 150 {}
+N 780 150 760 150 {}
+N 760 170 760 150 {}
+N 760 150 760 0 {}
+N 760 230 760 300 {}
+N 960 200 980 200 {}
+N 980 200 980 150 {}
+N 980 150 960 150 {}
+N 960 170 960 150 {}
+N 960 150 960 0 {}
+N 920 200 900 200 {}
+N 900 200 900 300 {}
+N 960 230 960 260 {}
+N 960 260 990 260 {}
+N 1160 200 1180 200 {}
+N 1180 200 1180 150 {}
+N 1180 150 1160 150 {}
+N 1160 170 1160 150 {}
+N 1160 150 1160 0 {}
+N 1120 200 1100 200 {}
+N 1100 200 1100 300 {}
+N 1160 230 1160 260 {}
+N 1160 260 1190 260 {}
+N 1360 200 1380 200 {}
+N 1380 200 1380 150 {}
+N 1380 150 1360 150 {}
+N 1360 170 1360 150 {}
+N 1360 150 1360 0 {}
+N 1320 200 1300 200 {}
+N 1300 200 1300 300 {}
+N 1360 230 1360 260 {}
+N 1360 260 1390 260 {}
+N 1560 200 1580 200 {}
+N 1580 200 1580 150 {}
+N 1580 150 1560 150 {}
+N 1560 170 1560 150 {}
+N 1560 150 1560 0 {}
+N 1520 200 1500 200 {}
+N 1500 200 1500 300 {}
+N 1560 230 1560 260 {}
+N 1560 260 1590 260 {}
+N 1760 200 1780 200 {}
+N 1780 200 1780 150 {}
+N 1780 150 1760 150 {}
+N 1760 170 1760 150 {}
+N 1760 150 1760 0 {}
+N 1720 200 1700 200 {}
+N 1700 200 1700 300 {}
+N 1760 230 1760 260 {}
+N 1760 260 1790 260 {}
+N 1960 200 1980 200 {}
+N 1980 200 1980 150 {}
+N 1980 150 1960 150 {}
+N 1960 170 1960 150 {}
+N 1960 150 1960 0 {}
+N 1920 200 1900 200 {}
+N 1900 200 1900 300 {}
+N 1960 230 1960 260 {}
+N 1960 260 1990 260 {}
+N 2160 200 2180 200 {}
+N 2180 200 2180 150 {}
+N 2180 150 2160 150 {}
+N 2160 170 2160 150 {}
+N 2160 150 2160 0 {}
+N 2120 200 2100 200 {}
+N 2100 200 2100 300 {}
+N 2160 230 2160 260 {}
+N 2160 260 2190 260 {}
+N 2360 200 2380 200 {}
+N 2380 200 2380 150 {}
+N 2380 150 2360 150 {}
+N 2360 170 2360 150 {}
+N 2360 150 2360 0 {}
+N 2320 200 2300 200 {}
+N 2300 200 2300 300 {}
+N 2360 230 2360 260 {}
+N 2360 260 2390 260 {}
+N 2560 200 2580 200 {}
+N 2580 200 2580 150 {}
+N 2580 150 2560 150 {}
+N 2560 170 2560 150 {}
+N 2560 150 2560 0 {}
+N 2520 200 2500 200 {}
+N 2500 200 2500 300 {}
+N 260 300 320 300 {}
+N 320 300 420 300 {}
+N 420 300 480 300 {}
+N 480 300 580 300 {}
+N 580 300 760 300 {}
+N 760 300 900 300 {}
+N 900 300 1100 300 {}
+N 1100 300 1300 300 {}
+N 1300 300 1500 300 {}
+N 1500 300 1700 300 {}
+N 1700 300 1900 300 {}
+N 1900 300 2100 300 {}
+N 2100 300 2300 300 {}
+N 2300 300 2500 300 {}
+N 2560 230 2560 330 {}
+N 2560 330 2560 350 {}
+N 2560 410 2560 430 {}
+N 2560 490 2560 510 {}
+N 2560 380 2540 380 {}
+N 2560 460 2540 460 {}
+N 2560 540 2540 540 {}
+N 2540 540 2540 590 {}
+N 2540 590 2560 590 {}
+N 2560 570 2560 590 {}
+N 2560 590 2560 780 {}
+N 2540 380 2540 460 {}
+N 2540 460 2540 540 {}
+N 2600 380 2620 380 {}
+N 2600 460 2620 460 {}
+N 2600 540 2620 540 {}
+N 2620 330 2620 380 {}
+N 2620 380 2620 460 {}
+N 2620 460 2620 540 {}
+N 2560 330 2620 330 {}
+N 2620 330 2700 330 {}
+N 2700 330 2820 330 {}
+N 2700 330 2700 370 {}
+N 2700 430 2700 780 {}
+N 2820 460 2800 460 {}
+N 2800 460 2800 510 {}
+N 2800 510 2820 510 {}
+N 2820 490 2820 510 {}
+N 2820 510 2820 780 {}
+N 2820 330 2820 430 {}
+N 2820 330 2860 330 {}
+N 3020 400 3000 400 {}
+N 3000 400 3000 350 {}
+N 3000 350 3020 350 {}
+N 3020 370 3020 350 {}
+N 3020 350 3020 0 {}
+N 3020 520 3000 520 {}
+N 3000 520 3000 570 {}
+N 3000 570 3020 570 {}
+N 3020 550 3020 570 {}
+N 3020 570 3020 780 {}
+N 3020 430 3020 460 {}
+N 3020 460 3020 490 {}
+N 2860 460 3020 460 {}
+N 3060 400 3080 400 {}
+N 3080 400 3080 460 {}
+N 3080 460 3080 520 {}
+N 3080 520 3060 520 {}
+N 3080 460 3100 460 {}
+C {iopin.sym} 0 0 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} 0 780 0 1 {name=p2 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=d1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 200 0 0 {name=d2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 360 0 0 {name=mcc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=mcd l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=mccc l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=mcb l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=mca l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {ipin.sym} 120 520 0 0 {name=p3 lab=VBN_REF}
+C {sg13g2_pr/cap_cmim.sym} 580 120 2 0 {name=ct model=cap_cmim w=30u l=30u m=3 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 200 0 0 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 720 200 0 0 {name=l4 sig_type=std_logic lab=EN_A}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 200 0 0 {name=t1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 990 260 0 0 {name=p5 lab=ITAIL1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 200 0 0 {name=t2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 1190 260 0 0 {name=p6 lab=ITAIL2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=t3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 1390 260 0 0 {name=p7 lab=ITAIL3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 200 0 0 {name=t4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 1590 260 0 0 {name=p8 lab=ITAIL4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 200 0 0 {name=c1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 1790 260 0 0 {name=p9 lab=ICM1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 200 0 0 {name=c2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 1990 260 0 0 {name=p10 lab=ICM2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 200 0 0 {name=c3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 2190 260 0 0 {name=p11 lab=ICM3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 200 0 0 {name=c4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {opin.sym} 2390 260 0 0 {name=p12 lab=ICM4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=v l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_wire.sym} 1290 300 0 0 {name=l13 sig_type=std_logic lab=vbpt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 380 0 1 {name=vn1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 460 0 1 {name=vn2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 540 0 1 {name=vn3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2700 400 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 460 0 1 {name=pd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {opin.sym} 2860 330 0 0 {name=p14 lab=VCM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 400 0 1 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 520 0 1 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {ipin.sym} 3100 460 0 1 {name=p15 lab=EN_A}
+T {bias_dist: the I_PTAT copy into the alpha diode, the tail line vbpt to eight tails, and VCM} 0 -170 0 0 0.8 0.8 {}
+T {I_tail = I_PTAT/alpha, alpha = 2 (about 0.26 uA at 27 C); every tail one unit of the diode array.  Budget ~1.8 uA.  Ports: VDDA VSS EN_A VBN_REF ITAIL1..4 ICM1..4 VCM} 0 -100 0 0 0.4 0.4 {}
+T {alpha diode d1, d2 (10/10 each):
+2 units of the tail (alpha = 2)
+
+Ct 30 x 30 um m=3: 4 pF MIM to VDDA
+(3 units of 30 um), the tail line's
+ripple filter
+
+pd2 0.5/0.13: power-down, the
+tail line to VDDA} 380 330 0 0 0.28 0.28 {}
+T {bias copy of M3: the same cascoded
+4 x (4/10) stack under a 40/1 ng=4
+cascode (RV-4: its drain at vbpt no
+longer matters); top to bottom
+mcc, mcd, mccc, mcb, mca} 380 560 0 0 0.28 0.28 {}
+T {tails t1-t4 (ITAIL1..4, into each pair's common source) and c1-c4 (ICM1..4, the CMFB tails):
+10/10 units (100 um2, W >= 2 um: DR-6), I_PTAT/alpha each} 900 340 0 0 0.28 0.28 {}
+T {VCM: source v 4/10 (0.1 uA)
+into a 3 x (0.3/10) NMOS
+diode vn1-vn3 near its
+zero-TC point; cv 25.8 x 25.8 um
+to VSS} 2210 400 0 0 0.28 0.28 {}
+T {power-down: enb = not EN_A;
+pd3 0.3/0.13 pulls VCM
+to VSS} 2660 190 0 0 0.28 0.28 {}

@@ -16,10 +16,10 @@
 # t_wake is the latest of the three. reset_step is the integrators' release step: the
 # differential output outp - outn averaged over 0.2 to 0.7 us after RST's first falling
 # crossing of half its highest level after EN rises, less its average over the 0.5 us
-# before that edge, in magnitude.
+# before that edge, in magnitude; reset_step_cm the same of the common mode.
 #
 # Prints: t_tail<k>_us for each tail in order, t_tail_us, t_cm_us, t_ready_us,
-# t_wake_us, reset_step_mv.
+# t_wake_us, reset_step_mv, reset_step_cm_mv.
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require tunella::meas
@@ -77,26 +77,13 @@ main [info script] {
     set trdy [expr {$tready - $ten}]
 
     # The integrators' release: RST's falling edge after EN rises.
-    set rst [vector $plot [dict get $arg rst]]
-    set i0 [locate $t $ten]
-    set rhigh [tcl::mathfunc::max {*}[lrange $rst $i0 end]]
-    if {!($rhigh - [tcl::mathfunc::min {*}[lrange $rst $i0 end]] >= $ready_min)} {
-        error "RST never goes high and low after EN rises"
-    }
-    set trf [cross $t $rst [expr {0.5 * $rhigh}] fall $ten]
-    if {$trf eq ""} {
-        error "RST never falls after EN rises"
-    }
-    set diff [vsub $outp $outn]
-    set t0 [expr {$trf - 0.5e-6}]
-    set t1 [expr {$trf + 0.7e-6}]
-    check_window $t $t0 $t1 "the reset-step windows"
-    set before [window_mean $t $diff $t0 $trf]
-    set after [window_mean $t $diff [expr {$trf + 0.2e-6}] $t1]
+    lassign [release_step $t [vector $plot [dict get $arg rst]] $outp $outn $ten $ready_min] \
+        step_diff step_cm
 
     figure t_tail_us [expr {$ttail * 1e6}] %.5g
     figure t_cm_us [expr {$tcm * 1e6}] %.5g
     figure t_ready_us [expr {$trdy * 1e6}] %.5g
     figure t_wake_us [expr {max($ttail, $tcm, $trdy) * 1e6}] %.5g
-    figure reset_step_mv [expr {1e3 * abs($after - $before)}] %.5g
+    figure reset_step_mv [expr {1e3 * abs($step_diff)}] %.5g
+    figure reset_step_cm_mv [expr {1e3 * abs($step_cm)}] %.5g
 }

@@ -10,8 +10,10 @@
 
 * Input threshold at half the supply, whatever VDD is (1.08 to 1.32 V), as
 * a CMOS input would switch. in_low = in_high leaves no unknown band, so an
-* edge never passes through X (0->X->1 would clock the flops twice).
-Ehalf vhalf VSS VDD VSS 0.5
+* edge never passes through X (0->X->1 would clock the flops twice). In the
+* macro VDD is the switched VDDA: 20 mV above half of it, inputs at 0 V read
+* 0 while the block is unpowered (VDDA at 0 V), as a gate's would.
+Bhalf vhalf VSS V = 0.5*V(VDD, VSS) + 0.02
 ain [%vd(CLK vhalf) %vd(EN vhalf) %vd(BIAS_OK vhalf)] [d_clk d_en d_bias_ok] seq_in
 .model seq_in adc_bridge (in_low=0 in_high=0 rise_delay=50p fall_delay=50p)
 

@@ -1,19 +1,25 @@
 * tunella: the power-gated gm-C channel-select low-pass macro, top level.
 *
-* Always on (VDD): the EN buffer and inverter, the clock gate of seq_wake (a plain AND,
-* CK1.EN), the isolation of bias_ok (AND with EN) and seq_wake itself.
-* Switched (VDDA, behind the header PMOS): ref_scbeta, bias_dist and the biquad.
+* Always on (VDD): the EN buffer (en_a, the switched blocks' enable), the header's driver
+* (an inverter), the clock gate of seq_wake (a plain AND, CK1.EN) and READY's isolation (an
+* AND with EN). Switched (VDDA, behind the header PMOS): the core (reference and bias
+* distribution), the biquad and seq_wake, whose state is reset whenever EN is low, so it
+* needs no supply then (review of the first cut, RV-3).
+* tunella_sup holds the supply, the supervision and the bias (header, always-on gates,
+* seq_wake, core); tunella adds the filter. The clockstop bench runs tunella_sup alone.
 * Zero-volt sources: vidd in VDD, vitail1..4 in the tail lines, for the benches.
 *
 * seq_wake is not defined here: a bench includes spice/seq_wake_cosim.spice (the RTL in
 * Icarus through d_cosim) or build/seq_wake_gates.spice (the synthesised netlist on the
-* kit's cells) beside this file.
+* kit's cells) beside this file. The core is the cell `core` (cells/core.sch), which
+* signoff supplies as its schematic or its extracted layout.
 
 .include biquad.spice
 
-.subckt tunella VDD VSS CK1 CK2 EN INP INN OUTP OUTN VCM READY
+.subckt tunella_sup VDD VSS CK1 CK2 EN VDDA VBN_REF RST_INT READY ITAIL1 ITAIL2 ITAIL3 ITAIL4
++ ICM1 ICM2 ICM3 ICM4 VCM
 vidd VDD vddi 0
-* EN buffer: en_a drives the analog blocks' enables; enb turns the header on
+* EN buffer: en_a drives the switched blocks' enables; enb turns the header on
 xenbuf en_a EN vddi VSS sg13g2_buf_1
 xeninv enb EN vddi VSS sg13g2_inv_1
 * header: W/L = 20 gives about 0.6 kohm at 1.08 V, 0 C (under 5 mV at 5 uA); L = 0.5 um
@@ -24,12 +30,18 @@ xhdr VDDA enb vddi vddi sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 xdec VDDA VSS cap_cmim w=57.7u l=57.7u m=1
 * clock of seq_wake: CK1.EN (no ICG; the flops are in reset whenever EN changes)
 xckg clk_seq CK1 EN vddi VSS sg13g2_and2_1
-* isolation: bias_ok comes from the switched domain
-xiso bias_ok_i bias_ok EN vddi VSS sg13g2_and2_1
-xseq vddi VSS clk_seq EN bias_ok_i rst_int READY seq_wake
-* analog
-xref VDDA VSS CK1 CK2 en_a vbn_ref bias_ok ref_scbeta
-xbias VDDA VSS en_a vbn_ref it1 it2 it3 it4 icm1 icm2 icm3 icm4 VCM bias_dist
+* seq_wake behind the header: reset by en_a low or bias_ok low (both in its own domain)
+xseq VDDA VSS clk_seq en_a bias_ok RST_INT ready_a seq_wake
+* isolation: READY is low whenever EN is, whatever the switched domain holds
+xiso READY ready_a EN vddi VSS sg13g2_and2_1
+* the core: reference and bias distribution
+xcore VDDA VSS CK1 CK2 en_a VBN_REF bias_ok ITAIL1 ITAIL2 ITAIL3 ITAIL4 ICM1 ICM2 ICM3 ICM4 VCM
++ core
+.ends tunella_sup
+
+.subckt tunella VDD VSS CK1 CK2 EN INP INN OUTP OUTN VCM READY
+xsup VDD VSS CK1 CK2 EN VDDA vbn_ref rst_int READY it1 it2 it3 it4 icm1 icm2 icm3 icm4 VCM
++ tunella_sup
 vitail1 it1 itq1 0
 vitail2 it2 itq2 0
 vitail3 it3 itq3 0

@@ -116,6 +116,12 @@ test spur-1.1 {the largest clock harmonic, common mode cancelled} -body {
          [expr {abs([fig $r spur_dbc] - 20 * log10(20e-3 / 30e-6)) < 0.1}]
 } -result {2 1 1}
 
+test spur-1.3 {the integrators' release step, differential and common mode} -body {
+    set r [run spur.tcl raw=[case spur.raw] {*}$spur_args rst=rst]
+    list [near [fig $r reset_step_mv] 0.05 0.01] [near [fig $r reset_step_cm_mv] 2.0 0.01] \
+         [near [fig $r spur_uv] 30.0 0.01]
+} -result {1 1 1}
+
 test spur-1.2 {the clock alone} -body {
     set r [run spur.tcl raw=[case spur.raw] {*}$spur_args harmonics=1]
     list [fig $r spur_harmonic] [near [fig $r spur_uv] 20.0 0.01] \
@@ -200,16 +206,48 @@ test pm-2.3 {fails on a loop that is not in the plot} -body {
     failed [run pm.tcl raw=[case pm.raw] loops=t_two,t_four] {has no vector t_four}
 } -result {1 0 1}
 
+# ---- clockstop -------------------------------------------------------------------------
+
+set stop_args {ready=ready tail=i(vt1) stop=45u restart=75u loss=115u release=117u}
+
+test clockstop-1.1 {READY low after the stop and the loss, back after the tail settles} -body {
+    set r [run clockstop.tcl raw=[case clockstop.raw] {*}$stop_args]
+    # READY's edges are 10 ns ramps, crossed at half height: 5 ns after each corner
+    list [near [fig $r t_low_clk_us] 1.005 1e-4] [near [fig $r t_low_loss_us] 1.205 1e-4] \
+         [near [fig $r tail_clk_pct] 83.72 1e-3] [near [fig $r tail_loss_pct] 3.06 5e-3] \
+         [near [fig $r t_ready_restart_us] 33.005 1e-4] [near [fig $r t_ready_release_us] 31.005 1e-4] \
+         [near [fig $r ready_margin_us] 24.005 1e-4]
+} -result {1 1 1 1 1 1 1}
+
+test clockstop-2.1 {fails on a truncated raw file} -body {
+    failed [run clockstop.tcl raw=[case trunc_clockstop.raw] {*}$stop_args] {truncated}
+} -result {1 0 1}
+
+test clockstop-2.2 {fails when READY never falls} -body {
+    failed [run clockstop.tcl raw=[case clockstop.raw] {*}[string map {ready=ready ready=ready_stuck} $stop_args]] \
+        {never falls}
+} -result {1 0 1}
+
+test clockstop-2.3 {fails when the events are out of order} -body {
+    failed [run clockstop.tcl raw=[case clockstop.raw] {*}[string map {loss=115u loss=70u} $stop_args]] \
+        {order}
+} -result {1 0 1}
+
+test clockstop-2.4 {fails when READY does not rise again before the next event} -body {
+    failed [run clockstop.tcl raw=[case clockstop.raw] {*}[string map {loss=115u loss=100u release=117u release=102u} $stop_args]] \
+        {does not rise again}
+} -result {1 0 1}
+
 # ---- wakeup ----------------------------------------------------------------------------
 
 test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
     set r [run wakeup.tcl raw=[case wakeup.raw] {*}$wake_args]
     lmap {name value tol} {t_tail1_us 7.365 0.002 t_tail2_us 10.365 0.002 t_tail_us 10.365 0.002
                            t_cm_us 9.365 0.002 t_ready_us 32.0 0.002 t_wake_us 32.0 0.002
-                           reset_step_mv 1.5 0.005} {
+                           reset_step_mv 1.5 0.005 reset_step_cm_mv 0 0.05} {
         expr {abs([fig $r $name] - $value) < $tol}
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test wakeup-2.1 {fails when READY never rises} -body {
     failed [run wakeup.tcl raw=[case wakeup.raw] {*}[string map {ready=ready ready=ready_stuck} $wake_args]] \
@@ -238,16 +276,16 @@ test tempco-2.1 {fails on a value that is not a number} -body {
 # ---- every script ----------------------------------------------------------------------
 
 test all-1.1 {every script fails without its arguments} -body {
-    lmap script {corner hd3 spur noise wakeup pm tempco} {
+    lmap script {corner hd3 spur noise wakeup clockstop pm tempco} {
         failed [run $script.tcl] {missing key}
     }
-} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test all-1.2 {every script fails on an unknown key} -body {
-    lmap script {corner hd3 spur noise wakeup pm tempco} {
+    lmap script {corner hd3 spur noise wakeup clockstop pm tempco} {
         failed [run $script.tcl bogus=1] {unknown key 'bogus'}
     }
-} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test all-1.3 {every script that reads a transient fails on a NaN in it} -body {
     lmap script {corner hd3 spur wakeup} args [list $trans $trans $spur_args $wake_args] {

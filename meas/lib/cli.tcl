@@ -144,6 +144,32 @@ proc ::tunella::meas::ready_window {t ready window settle ready_min} {
     return [list $t0 $t1 $when]
 }
 
+# The integrators' release: RST's first fall through half its highest level after `after`
+# (RST must rise and fall by at least ready_min volts after it). Returns {diff cm}: the
+# steps of the differential output outp - outn and of the common mode (outp + outn)/2, each
+# its mean over 0.2 to 0.7 us after the fall less its mean over the 0.5 us before, signed.
+proc ::tunella::meas::release_step {t rst outp outn after ready_min} {
+    set i0 [locate $t $after]
+    set tail [lrange $rst $i0 end]
+    set rhigh [tcl::mathfunc::max {*}$tail]
+    if {!($rhigh - [tcl::mathfunc::min {*}$tail] >= $ready_min)} {
+        error "RST never goes high and low after [Sec $after] s"
+    }
+    set fall [cross $t $rst [expr {0.5 * $rhigh}] fall $after]
+    if {$fall eq ""} {
+        error "RST never falls after [Sec $after] s"
+    }
+    set t0 [expr {$fall - 0.5e-6}]
+    set t1 [expr {$fall + 0.7e-6}]
+    check_window $t $t0 $t1 "the reset-step windows"
+    set steps {}
+    foreach y [list [vsub $outp $outn] [vavg $outp $outn]] {
+        lappend steps [expr {[window_mean $t $y [expr {$fall + 0.2e-6}] $t1]
+                             - [window_mean $t $y $t0 $fall]}]
+    }
+    return $steps
+}
+
 # Reads a raw file and the transient plot (scale time) that holds the named vectors;
 # returns {plot t}.
 proc ::tunella::meas::transient {path vectors {select ""}} {

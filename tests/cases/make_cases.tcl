@@ -19,7 +19,9 @@
 #                    0.8 us, record 0 to 61 us
 #   hd3.raw          20 mV pk 20 kHz in; out H1 19 mV, H3 190 uV: HD3 40.00 dBc
 #   spur.raw         zero input; differential 20, 30, 5, 8 uV at 2, 4, 6, 8 MHz and a
-#                    1 mV common-mode clock ripple: 56.48 dBc at k = 2 (window 10 us)
+#                    1 mV common-mode clock ripple: 56.48 dBc at k = 2 (window 10 us); RST
+#                    falls at 1 us and the output steps by 50 uV differential and 2 mV common
+#                    mode at 1.1 us
 #   noise.raw        .noise plots: flat 1 uV/sqrt(Hz) (446.09 uV rms over 1 to 200 kHz)
 #                    and 0.5 uV/sqrt(Hz)*sqrt(1 + 10 kHz/f) (250.99 uV rms)
 #   ac.raw           ASCII .ac: Butterworth 100 kHz, H0 0.98, for |H(1 kHz)|
@@ -27,6 +29,13 @@
 #   wakeup.raw       power-up: EN at 1.135 us, tails settle (1 %) at 8.5 and 11.5 us,
 #                    common mode (10 mV) at 10.5 us, READY at 33.135 us, RST falls at
 #                    25.135 us with a 1.5 mV differential step
+#   clockstop.raw    READY high from 33 us; the clock stops at 45 us (READY falls at 46 us,
+#                    the tail decays to 5 % with tau 4 us: 83.81 % in the period before), restarts
+#                    at 75 us (tail back from 75.2 us, tau 1.5 us: within 1 % from 82 us; READY
+#                    at 108 us); the loss at 115 us (READY falls at 116.2 us, tail to 2 % with
+#                    tau 0.2 us: 3.06 %), released at 117 us (tail back from 117.3 us: within
+#                    1 % from 124 us; READY at 148 us); 3 % clock ripple on the tail; record
+#                    to 160 us. ready_stuck rises at 33 us and never falls.
 #   trunc_*.raw      the cases above cut short (each script must fail on them)
 #   small_*.raw, lie_*.raw, nan_*.raw, inf_*.raw, not_raw.raw,
 #   trunc_header.raw small files for the reader's own tests
@@ -249,18 +258,21 @@ proc make_hd3 {} {
 proc make_spur {} {
     global pi GEN
     set tr 0.5e-6
-    set t [time_grid 12e-6 3e-9 10e-9 [list $tr [expr {$tr + 10e-9}]]]
+    set t [time_grid 12e-6 3e-9 10e-9 [list $tr [expr {$tr + 10e-9}] 1.0e-6 1.01e-6 1.1e-6 1.11e-6]]
     set rows {}
     foreach x $t {
         set w [expr {2 * $pi * 2e6 * $x}]
+        # the release: RST falls at 1 us; steps of 50 uV differential, 2 mV common mode
+        set step [expr {[ramp $x 1.1e-6 1.0]}]
         set vd [expr {20e-6 * cos($w + 0.5) + 30e-6 * cos(2 * $w - 1.0)
-                      + 5e-6 * cos(3 * $w) + 8e-6 * cos(4 * $w + 0.2)}]
-        set cm [expr {0.45 + 1e-3 * sin($w) + 0.5e-3 * sin(2 * $w)}]
-        lappend rows [list $x [expr {$cm + 0.5 * $vd}] [expr {$cm - 0.5 * $vd}] [ramp $x $tr 1.2]]
+                      + 5e-6 * cos(3 * $w) + 8e-6 * cos(4 * $w + 0.2) + 50e-6 * $step}]
+        set cm [expr {0.45 + 1e-3 * sin($w) + 0.5e-3 * sin(2 * $w) + 2e-3 * $step}]
+        lappend rows [list $x [expr {$cm + 0.5 * $vd}] [expr {$cm - 0.5 * $vd}] [ramp $x $tr 1.2] \
+                          [expr {1.2 - [ramp $x 1.0e-6 1.2]}]]
     }
     write_raw spur.raw binary [dict create title "$GEN: clock spur case, 30 uV at 4 MHz" \
-        plotname "Transient Analysis" complex 0 names {time v(outp) v(outn) v(ready)} \
-        types {time voltage voltage voltage} columns [columns $rows]]
+        plotname "Transient Analysis" complex 0 names {time v(outp) v(outn) v(ready) v(rst)} \
+        types {time voltage voltage voltage voltage} columns [columns $rows]]
 }
 
 proc make_noise {} {
@@ -377,6 +389,35 @@ proc make_wakeup {} {
         columns [columns $rows]]
 }
 
+proc make_clockstop {} {
+    global pi GEN
+    set breaks {33e-6 33.01e-6 45e-6 46e-6 46.01e-6 75e-6 75.2e-6 108e-6 108.01e-6 115e-6
+                116.2e-6 116.21e-6 117e-6 117.3e-6 148e-6 148.01e-6}
+    set t [time_grid 160e-6 10e-9 40e-9 $breaks]
+    set rows {}
+    foreach x $t {
+        set ready [expr {[ramp $x 33e-6 1.2] - [ramp $x 46e-6 1.2] + [ramp $x 108e-6 1.2]
+                         - [ramp $x 116.2e-6 1.2] + [ramp $x 148e-6 1.2]}]
+        if {$x < 45e-6} {
+            set i 1.0
+        } elseif {$x < 75.2e-6} {
+            set i [expr {0.05 + 0.95 * exp(-($x - 45e-6) / 4e-6)}]
+        } elseif {$x < 115e-6} {
+            set i [expr {1.0 - 0.95 * exp(-($x - 75.2e-6) / 1.5e-6)}]
+        } elseif {$x < 117.3e-6} {
+            set i [expr {0.02 + 0.98 * exp(-($x - 115e-6) / 0.2e-6)}]
+        } else {
+            set i [expr {1.0 - 0.98 * exp(-($x - 117.3e-6) / 1.5e-6)}]
+        }
+        set w [expr {2 * $pi * 2e6 * $x}]
+        lappend rows [list $x $ready [ramp $x 33e-6 1.2] [expr {-0.27e-6 * $i * (1 + 0.03 * sin($w))}]]
+    }
+    write_raw clockstop.raw binary [dict create title "$GEN: clock-stop case" \
+        plotname "Transient Analysis" complex 0 \
+        names {time v(ready) v(ready_stuck) i(vt1)} \
+        types {time voltage voltage current} columns [columns $rows]]
+}
+
 # ---- small files for the reader -------------------------------------------------------
 
 proc small_plots {} {
@@ -476,11 +517,13 @@ make_spur
 make_noise
 make_pm
 make_wakeup
+make_clockstop
 make_small
 write_truncated trunc_corner.raw corner_89k.raw 0.15
 write_truncated trunc_hd3.raw hd3.raw 0.15
 write_truncated trunc_spur.raw spur.raw 0.15
 write_truncated trunc_wakeup.raw wakeup.raw 0.15
+write_truncated trunc_clockstop.raw clockstop.raw 0.6
 write_truncated trunc_noise.raw noise.raw 0.6
 write_truncated trunc_ac.raw ac.raw 0.5
 write_truncated trunc_pm.raw pm.raw 0.7
