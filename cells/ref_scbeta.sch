@@ -500,8 +500,8 @@ C {lab_pin.sym} 3610 200 0 0 {name=l37 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 220 3 0 {name=sh2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 3640 260 0 0 {name=l38 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3760 260 0 0 {name=l39 sig_type=std_logic lab=n2}
-C {sg13g2_pr/cap_cmim.sym} 3700 140 2 0 {name=chm model=cap_cmim w=2u l=2u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 3920 140 2 0 {name=chv model=cap_cmim w=4u l=4u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 3700 140 2 0 {name=chm model=cap_cmim w=8u l=8u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 3920 140 2 0 {name=chv model=cap_cmim w=8u l=8u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3980 200 0 0 {name=my l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3980 320 0 0 {name=sy1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 3960 320 0 0 {name=l40 sig_type=std_logic lab=p1}

@@ -552,8 +552,10 @@ proc tracks {tl ys conns} {
         lappend X($net) $x
     }
     foreach net [array names X] {
+        # at least 0.6 um long, so that a track with one connection keeps Metal3's least area
         set x1 [tcl::mathfunc::min {*}$X($net)]
-        R $tl [expr {$x1-0.15}] [expr {$Y($net)-0.15}] [expr {[tcl::mathfunc::max {*}$X($net)]+0.15}] [expr {$Y($net)+0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$X($net)], $x1 + 0.3)}]
+        R $tl [expr {$x1-0.15}] [expr {$Y($net)-0.15}] [expr {$x2+0.15}] [expr {$Y($net)+0.15}]
         lappend xs $net $x1
     }
     return $xs
@@ -604,10 +606,10 @@ set ndevs {
     vn1 0.3 10 VCM VCM vn1        vn2 0.3 10 vn1 VCM vn2        vn3 0.3 10 vn2 VCM VSS
 }
 # MIMs: name side top-plate bottom-plate
-set mims {cx 2 tx VSS  cxk 2 X VDDA  chm 2 hm VDDA  chv 4 hv VDDA  cy0 3.5 Y VSS  cy 4.5 ty VSS}
+set mims {cx 2 tx VSS  cxk 2 X VDDA  chm 8 hm VDDA  chv 8 hv VDDA  cy0 3.5 Y VSS  cy 4.5 ty VSS}
 # logic tracks, bottom to top (NMOS-only nets low, PMOS-only nets high)
 set lnets {VSS g1m g2m inj tym nam vn1 vn2 VCM s2 ty VBN_REF enbr enbb p1 p2 CK1 CK2 EN_A n1 n2
-           okx oky okn BIAS_OK X Y vbp vbpt tx s1 hm hv VDDA}
+           okx oky okn BIAS_OK X Y tx s1 vbp vbpt hm hv VDDA}
 
 # The logic block from (x0, y0): p-tap rail (VSS), NMOS row, one Metal3 track per net, PMOS row
 # in an n-well under its n-tap rail (VDDA), the MIMs right of the PMOS row. PMOS terminals come

@@ -5,11 +5,13 @@
 #       layout/extract.tcl                      writes core_ext.spice (or $env(CORE_EXT))
 #
 # Magic extracts the drawn cell flat with every capacitance to substrate and between nets
-# (cthresh 0, no resistance), as signoff's own extraction does, and merges parallel devices
-# of one size into one instance with M = N (ext2spice merge conservative): the 144 fingers of
-# M2 become one device of M = 144, as the schematic's one instance of m = 24 six-finger units,
-# and the kit scales its mismatch by 1/sqrt(M W L) either way. Unmerged, the 368 devices of
-# the drawn core made every bench several times slower than the 92 of the schematic.
+# (cthresh 0, no resistance), as signoff's own extraction does. Then parallel devices of one
+# model and size (the same gate, bulk and pair of source and drain nets) become one instance
+# with m = N and the mean of their junction areas, so that the totals stay: the 144 fingers of
+# M2 are one device of m = 144, as the schematic's one instance of m = 24 six-finger units,
+# and the kit scales its mismatch by 1/sqrt(m W L) either way. Unmerged, the drawn core's 368
+# devices made a core transient about 4 times slower than its 108; Magic's own merge
+# (ext2spice merge) gave wrong tail currents in transient, so the merge is done here.
 crashbackups stop
 drc off
 load core
@@ -23,6 +25,72 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -o [expr {[info exists env(CORE_EXT)] ? $env(CORE_EXT) : "core_ext.spice"}]
+ext2spice merge none
+ext2spice -o core_flat.spice
+
+# SPICE number with a scale suffix
+proc spice_num {t} {
+    if {![regexp -nocase {^([-+0-9.e]+)(meg|[fpnumk])?$} $t -> v u]} {
+        error "extract.tcl: '$t' is not a number"
+    }
+    return [expr {$v * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} \
+                            [string tolower $u]]}]
+}
+
+# Reads Magic's flat netlist, merges parallel MOS devices, writes the result.
+proc merge_parallel {in out} {
+    set f [open $in r]
+    set lines {}
+    foreach line [split [read $f] \n] {
+        if {[string match {+*} $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $f
+    set order {}
+    foreach line $lines {
+        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$} $line -> \
+                  d g s b model rest]} {
+            lappend order [list line $line]
+            continue
+        }
+        set p [dict create as 0 ad 0 ps 0 pd 0 m 1]
+        foreach {k v} [string map {= " "} $rest] {dict set p [string tolower $k] $v}
+        set key [list $model $g $b [lsort [list $d $s]] [dict get $p w] [dict get $p l]]
+        # junction areas of the terminal that comes first in the key, then of the other
+        if {$d eq [lindex $key 3 0]} {
+            set terms {ad pd as ps}
+        } else {
+            set terms {as ps ad pd}
+        }
+        if {![info exists sum($key)]} {
+            lappend order [list dev $key]
+            set sum($key) {0 0 0 0 0}
+        }
+        set new [list [expr {[lindex $sum($key) 0] + [dict get $p m]}]]
+        foreach t $terms old [lrange $sum($key) 1 end] {
+            lappend new [expr {$old + [spice_num [dict get $p $t]]}]
+        }
+        set sum($key) $new
+    }
+    set f [open $out w]
+    set k 0
+    foreach item $order {
+        lassign $item kind v
+        if {$kind eq "line"} {
+            puts $f $v
+            continue
+        }
+        lassign $v model g b ds w l
+        lassign $sum($v) n a1 p1 a2 p2
+        puts $f [format "X%d %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%s l=%s m=%d" \
+                     [incr k] [lindex $ds 0] $g [lindex $ds 1] $b $model [expr {$a1 / $n}] \
+                     [expr {$p1 / $n}] [expr {$a2 / $n}] [expr {$p2 / $n}] $w $l $n]
+    }
+    close $f
+}
+
+merge_parallel core_flat.spice [expr {[info exists env(CORE_EXT)] ? $env(CORE_EXT) : "core_ext.spice"}]
 quit -noprompt
