@@ -66,14 +66,22 @@ main: deps netlist layout seq
 	done
 
 # tcltest, then signoff run, whole, on each configuration in signoff/, then the open items;
-# the open items are printed whatever the verdict, and any failure fails the target.
+# the open items are printed whatever the verdict, and any failure fails the target. The
+# configurations run side by side (each sharing the machine's cores), each into its own log,
+# printed whole when it ends.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: deps netlist layout seq
 	@status=0; \
 	echo "== tcltest"; tclsh tests/all.tcl || status=1; \
-	for c in signoff/*.toml; do \
-	    case $$c in *.limits.toml) continue;; esac; \
-	    echo "== signoff run $$c"; \
-	    signoff run $$c || status=1; \
+	for c in $(CONFIGS); do \
+	    n=$$(basename $$c .toml); \
+	    ( signoff run $$c > build/signoff-run-$$n.log 2>&1; echo $$? > build/signoff-run-$$n.rc ) & \
+	done; wait; \
+	for c in $(CONFIGS); do \
+	    n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c"; cat build/signoff-run-$$n.log; \
+	    [ "$$(cat build/signoff-run-$$n.rc)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; \
 	exit $$status
@@ -82,8 +90,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: netlist layout seq
-	@status=0; for c in signoff/*.toml; do \
-	    case $$c in *.limits.toml) continue;; esac; \
+	@status=0; for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
 	    signoff run $$c || status=1; \
 	done; exit $$status

@@ -20,14 +20,16 @@ bck1 ck1 0 V = (time < 45u || time >= 75u) ? V(ck1r) : 0
 bck2 ck2 0 V = (time < 45u || time >= 75u) ? V(ck2r) : 0
 ven en 0 pwl(0 0 1.13u 0 1.135u {vdd})
 xdut vdd 0 ck1 ck2 en vdda vbn rst ready t1 t2 t3 t4 c1 c2 c3 c4 vcm tunella_sup
-vt1 t1 0 0.8
-vt2 t2 0 0.8
-vt3 t3 0 0.8
-vt4 t4 0 0.8
-vc1 c1 0 0.8
-vc2 c2 0 0.8
-vc3 c3 0 0.8
-vc4 c4 0 0.8
+* the tails held at 0.8 V once EN is up (held there from t = 0, with VDDA at 0 V, their
+* drain junctions were forward biased and the slow_cold run stopped at its first step)
+vt1 t1 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vt2 t2 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vt3 t3 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vt4 t4 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vc1 c1 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vc2 c2 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vc3 c3 0 pwl(0 0 1.13u 0 1.135u 0.8)
+vc4 c4 0 pwl(0 0 1.13u 0 1.135u 0.8)
 * the forced loss: an ideal switch from VBN_REF to VSS, closed from 115 to 117 us
 vlo lo 0 pwl(0 0 115u 0 115.005u 1 117u 1 117.005u 0)
 slo vbn 0 lo 0 swloss

@@ -6,7 +6,9 @@
 *      current), then rises at 70 us with VDDA still up: a start from the zero-current
 *      state, which needs the start-up branch (review of the first cut, RV-2);
 *   s  supply and enable ramp together from 0 over 100 us.
-* Each tail is held at 0.8 V (about where a pair's common source sits); tail 1 is measured.
+* Each tail is held at 0.8 V (about where a pair's common source sits), scaled with its copy's
+* supply while that is not up (held at 0.8 V with VDDA at 0 V, the tails' drain junctions are
+* forward biased); tail 1 is measured.
 * Ratios: s over f, both over 150 to 160 us; and f after its release (120 to 130 us, 50 to
 * 60 us after it: within the 60 us wake-up budget) over f before its hold (40 to 50 us).
 * iref_ratio is the one further from 1. A current under half of what the design expects
@@ -29,26 +31,26 @@ vck2 ck2 0 pulse(0 {vdd} 260n 5n 5n 225n 500n)
 vsf vdda_f 0 pwl(0 0 1.13u 0 1.135u {vdd})
 vef en_f 0 pwl(0 0 1.13u 0 1.135u {vdd} 50u {vdd} 50.005u 0 70u 0 70.005u {vdd})
 xcf vdda_f 0 ck1 ck2 en_f vbn_f ok_f tf1 tf2 tf3 tf4 cf1 cf2 cf3 cf4 vcm_f core
-vtf1 tf1 0 0.8
-vtf2 tf2 0 0.8
-vtf3 tf3 0 0.8
-vtf4 tf4 0 0.8
-vcf1 cf1 0 0.8
-vcf2 cf2 0 0.8
-vcf3 cf3 0 0.8
-vcf4 cf4 0 0.8
+btf1 tf1 0 V = 0.8*V(vdda_f)/{vdd}
+btf2 tf2 0 V = 0.8*V(vdda_f)/{vdd}
+btf3 tf3 0 V = 0.8*V(vdda_f)/{vdd}
+btf4 tf4 0 V = 0.8*V(vdda_f)/{vdd}
+bcf1 cf1 0 V = 0.8*V(vdda_f)/{vdd}
+bcf2 cf2 0 V = 0.8*V(vdda_f)/{vdd}
+bcf3 cf3 0 V = 0.8*V(vdda_f)/{vdd}
+bcf4 cf4 0 V = 0.8*V(vdda_f)/{vdd}
 
 * s: slow ramp of supply and enable together
 vss vdda_s 0 pwl(0 0 100u {vdd})
 xcs vdda_s 0 ck1 ck2 vdda_s vbn_s ok_s ts1 ts2 ts3 ts4 cs1 cs2 cs3 cs4 vcm_s core
-vts1 ts1 0 0.8
-vts2 ts2 0 0.8
-vts3 ts3 0 0.8
-vts4 ts4 0 0.8
-vcs1 cs1 0 0.8
-vcs2 cs2 0 0.8
-vcs3 cs3 0 0.8
-vcs4 cs4 0 0.8
+bts1 ts1 0 V = 0.8*V(vdda_s)/{vdd}
+bts2 ts2 0 V = 0.8*V(vdda_s)/{vdd}
+bts3 ts3 0 V = 0.8*V(vdda_s)/{vdd}
+bts4 ts4 0 V = 0.8*V(vdda_s)/{vdd}
+bcs1 cs1 0 V = 0.8*V(vdda_s)/{vdd}
+bcs2 cs2 0 V = 0.8*V(vdda_s)/{vdd}
+bcs3 cs3 0 V = 0.8*V(vdda_s)/{vdd}
+bcs4 cs4 0 V = 0.8*V(vdda_s)/{vdd}
 
 * the temperature in kelvin, for UT
 btk tkel 0 V = temper + 273.15
@@ -58,14 +60,14 @@ vcr rc 0 pwl(0 0 1u 1)
 xcr rc 0 cap_cmim w=29.6u l=29.6u m=1
 
 .control
-save i(vtf1) i(vts1) v(vdda_f) v(xcf.xref.vr) i(vcr) v(tkel)
+save i(btf1) i(bts1) v(vdda_f) v(xcf.xref.vr) i(vcr) v(tkel)
 tran 5n 160u 0 20n
 meas tran cs_half avg i(vcr) from=0.2u to=0.8u
-meas tran itail_f avg i(vtf1) from=150u to=160u
-meas tran itail_s avg i(vts1) from=150u to=160u
-meas tran itail_f_before avg i(vtf1) from=40u to=50u
-meas tran itail_f_after avg i(vtf1) from=120u to=130u
-meas tran itail_f_held avg i(vtf1) from=60u to=70u
+meas tran itail_f avg i(btf1) from=150u to=160u
+meas tran itail_s avg i(bts1) from=150u to=160u
+meas tran itail_f_before avg i(btf1) from=40u to=50u
+meas tran itail_f_after avg i(btf1) from=120u to=130u
+meas tran itail_f_held avg i(btf1) from=60u to=70u
 meas tran vdda_avg avg v(vdda_f) from=150u to=160u
 meas tran vr_avg avg v(xcf.xref.vr) from=150u to=160u
 let dv = vdda_avg - vr_avg

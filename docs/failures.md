@@ -17,6 +17,33 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   4 nA pull-up) placed the threshold at 1 %, and a strong injection device overshot. Fix:
   sense device 0.15/10 (threshold about 5 %), injection device 0.15/4.
 
+- **BIAS_OK stayed high with the clock stopped or the reference lost (review of the first cut,
+  RV-1).** Cause: X's only pull-up was the clocked pump through an NMOS pass device, which
+  stops with the clock and cannot lift X above VDDA - Vtn. Fix: PMOS pump switches (X reaches
+  VDDA), a 7.5 fF X-to-VDDA capacitor (X rises about a sixth of the way each period), and a
+  second detector, Y, for the clock: a PMOS copy of M1 pulls Y up, a capacitor emptied to VSS
+  each period pulls it down, so a stopped clock lets Y rise. READY then fell 0.6 us after a
+  clock stop and 1.3 us after VBN_REF was forced to VSS (tt, schematic).
+- **With Y's pull-up copying vbp directly, BIAS_OK rose again 17 us into a stopped clock at ff
+  70 C.** Cause: the loop current decays with the clock stopped, and Y's pull-up with it, until
+  leakage holds Y low. Fix: a two-phase sample and hold of vbp (PMOS switches on n1 then n2):
+  a clock stopped in any state freezes the held gate, so the pull-up keeps its last value.
+- **Y took 4.8 to 5.9 us to flag a clock stopped with CK1 high at ff 70 C**, against 5 us.
+  Cause: the 0.15/1 NMOS switch to VSS leaks about 3 nA there (the kit's lv NMOS leaks 1 to 4 nA
+  at VGS = 0 at ff 70 C whatever its size), against a 5 nA pull-up. Fix: that switch as two in
+  series, a 1/1 pull-up device (about I_PTAT/50) and 21 fF and 33 fF on Y and its switched
+  node: 2.8 us in the same case.
+- **On the extracted core BIAS_OK toggled every clock period (Y above oky's threshold).**
+  Cause: the sample and hold's 7.5 fF and 26 fF nodes took charge from the layout: the held
+  gate sat 34 mV below vbp (9 mV above in the schematic), a 3.4 times larger pull-up; the worst
+  coupling was 1.1 fF from the X pump's node tx, which swings 1 V, onto the sampling node.
+  Fix: both hold capacitors 8 x 8 um (about 100 fF each), and their tracks moved beside the
+  quiet bias lines vbp and vbpt: the held gate within 0.2 mV of vbp and Y at 0.15 V mean,
+  0.20 V peak (extracted core, tt).
+- **fc fell from 99.6 to 96.4 kHz at tt once the mirrors were cascoded (RV-4).** Cause: the bias
+  copy's drain at 0.62 V against M3's 0.40 V had added 3 to 5 % of copy error, more at ff than at
+  ss; the wide 40/1 cascode over each stack removes it. Fix: Cs halves 29.2 to 29.6 um.
+
 ## Bias distribution (bias_dist)
 
 - **Tail currents took over 40 us to settle at ss 0 C.** Cause: the tail line's filter
@@ -60,9 +87,10 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 
 - **Idle current of the gate-level sequencer is 171.5 nA at ff 1.32 V 70 C**, against a
   planned 60 nA (design review DR-3). Cause: one sg13g2_dfrbpq_1 held in reset leaks 12.4 nA
-  there, not 3 to 4 nA. Not fixed yet: the whole macro reads 184 nA in the fast_hot pdown
-  run, inside the 200 nA limit but not the 100 nA target; a switched supply for the logic
-  (its state is reset whenever EN is low) is the way out.
+  there, not 3 to 4 nA; the whole macro read 184 nA in the fast_hot pdown run of the first cut.
+  Fix (RV-3): seq_wake moved behind the header (its state is reset whenever EN is low), with
+  only the EN buffer, the header's inverter, the clock AND and READY's isolation AND left on
+  VDD: 12.7 nA in the fast_hot pdown run (schematic core).
 - **Trapezoidal integration miscounted the flops silently** (RST_INT after 51 cycles, READY
   after 62). Cause: the flops' internal nodes ring. Fix: gear.
 - **In the d_cosim view RST_INT was low at t = 0**, while the gate view starts in reset.
@@ -130,6 +158,16 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   tail_ripple_pct is now the clock tone's peak to peak over the mean (0.03 % at tt); the raw
   peak to peak is still printed as tail_pp_pct.
 
+- **The noise bench gave DR = -22.8 dB and VCM = 0.34 V at slow_cold once its held copy was
+  the whole core.** Cause: with its clock inputs low, the held core's VR and detector nodes had
+  no DC path and the operating point fell back to a transient one. Fix: both clock inputs high
+  as DC (every switch of the held reference closed): 44.8 dB, VCM 0.510 V.
+- **The startup bench took 16 minutes at tt with three core copies (under load), 340 s alone
+  with two.** Fix: the start from zero current runs on the fast copy after its own settling
+  (two copies), and the deck sets reltol 1e-3: 182 s, iref_ratio 1.0000170 against 1.0000108.
+- **The clockstop bench's post failed (a shell syntax error)**: the vector name i(vt1) in the
+  post's command line. Fix: vt1#branch.
+
 ## Measurements
 
 - The case generator's ASCII writer built its lines inside `expr`, which dropped the tabs
@@ -140,3 +178,16 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   start and the (correct) window rule failed them. Fix: READY at 0.8 us.
 - One wake-up case settled 3 % of a band from a clock-period edge. Fix: another time
   constant, with a wide margin.
+
+## Layout and extraction (core)
+
+- **Simulated on signoff's own extraction, a core transient ran 8 times slower than on the
+  schematic** (15 us at tt: 112 s against 14 s). Cause: Magic extracts every finger as a device
+  (368 against 92) with 387 parasitic capacitors. Magic's own merge (ext2spice merge
+  conservative or aggressive) cut them to 108 but gave 0.186 uA tails against 0.274 uA in
+  transient, though its operating point matched. Fix: layout/extract.tcl extracts unmerged and
+  merges exact parallel devices itself (m = N, mean junction areas); signoff matches that
+  netlist to the schematic (extracted = ...). Against the unmerged extraction at tt over 10 to
+  15 us: tail current 0.2723 against 0.2715 uA, in 18.6 s against 70.4 s.
+- **The planted start-up fault broke DRC (Metal3 area)**: a track with one connection was
+  0.3 x 0.3 um. Fix: every track at least 0.6 um long.
