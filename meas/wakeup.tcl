@@ -17,9 +17,13 @@
 # differential output outp - outn averaged over 0.2 to 0.7 us after RST's first falling
 # crossing of half its highest level after EN rises, less its average over the 0.5 us
 # before that edge, in magnitude; reset_step_cm the same of the common mode.
+# The power-up: RST (the integrators' reset, in the switched domain) must come up high with
+# the supply and fall once, and READY rise once: t_rst_high is the time from EN to RST's first
+# rise through half its highest level; powerup_glitches counts RST's falls and READY's rises
+# after EN beyond the one each that a clean power-up has (review of the first cut, RV-3).
 #
 # Prints: t_tail<k>_us for each tail in order, t_tail_us, t_cm_us, t_ready_us,
-# t_wake_us, reset_step_mv, reset_step_cm_mv.
+# t_wake_us, reset_step_mv, reset_step_cm_mv, t_rst_high_us, powerup_glitches.
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require tunella::meas
@@ -77,8 +81,18 @@ main [info script] {
     set trdy [expr {$tready - $ten}]
 
     # The integrators' release: RST's falling edge after EN rises.
-    lassign [release_step $t [vector $plot [dict get $arg rst]] $outp $outn $ten $ready_min] \
-        step_diff step_cm
+    set rst [vector $plot [dict get $arg rst]]
+    lassign [release_step $t $rst $outp $outn $ten $ready_min] step_diff step_cm
+
+    # The power-up: RST high with the supply, one fall of RST and one rise of READY.
+    set rlevel [expr {0.5 * [tcl::mathfunc::max {*}[lrange $rst [locate $t $ten] end]]}]
+    set trh [cross $t $rst $rlevel rise $ten]
+    if {$trh eq ""} {
+        error "RST never rises after EN"
+    }
+    set ready [vector $plot [dict get $arg ready]]
+    set glitches [expr {[llength [crossings $t $rst $rlevel fall $trh]] - 1
+                        + [llength [crossings $t $ready [expr {0.5 * [lindex $ready end]}] rise $ten]] - 1}]
 
     figure t_tail_us [expr {$ttail * 1e6}] %.5g
     figure t_cm_us [expr {$tcm * 1e6}] %.5g
@@ -86,4 +100,6 @@ main [info script] {
     figure t_wake_us [expr {max($ttail, $tcm, $trdy) * 1e6}] %.5g
     figure reset_step_mv [expr {1e3 * abs($step_diff)}] %.5g
     figure reset_step_cm_mv [expr {1e3 * abs($step_cm)}] %.5g
+    figure t_rst_high_us [expr {($trh - $ten) * 1e6}] %.5g
+    figure powerup_glitches $glitches %d
 }

@@ -244,10 +244,15 @@ test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
     set r [run wakeup.tcl raw=[case wakeup.raw] {*}$wake_args]
     lmap {name value tol} {t_tail1_us 7.365 0.002 t_tail2_us 10.365 0.002 t_tail_us 10.365 0.002
                            t_cm_us 9.365 0.002 t_ready_us 32.0 0.002 t_wake_us 32.0 0.002
-                           reset_step_mv 1.5 0.005 reset_step_cm_mv 0 0.05} {
+                           reset_step_mv 1.5 0.005 reset_step_cm_mv 0 0.05
+                           t_rst_high_us 0.07 0.002 powerup_glitches 0 0.5} {
         expr {abs([fig $r $name] - $value) < $tol}
     }
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test wakeup-1.2 {a drop of RST and a pulse of READY after power-up are counted} -body {
+    fig [run wakeup.tcl raw=[case wakeup_glitch.raw] {*}$wake_args] powerup_glitches
+} -result 2
 
 test wakeup-2.1 {fails when READY never rises} -body {
     failed [run wakeup.tcl raw=[case wakeup.raw] {*}[string map {ready=ready ready=ready_stuck} $wake_args]] \

@@ -149,6 +149,19 @@ proc ::tunella::meas::cross {t y level dir {after ""}} {
     return ""
 }
 
+# Every crossing of level (dir rise, fall or either) at or after `after`, as a list of times.
+proc ::tunella::meas::crossings {t y level dir {after ""}} {
+    set out {}
+    set from $after
+    while {[set x [cross $t $y $level $dir $from]] ne ""} {
+        lappend out $x
+        # on past this crossing's sample interval
+        set from [lindex $t [expr {min([locate $t $x] + 1, [llength $t] - 1)}]]
+        if {$from <= $x} break
+    }
+    return $out
+}
+
 # The difference of two records sampled at the same times.
 proc ::tunella::meas::vsub {a b} {
     if {[llength $a] != [llength $b]} {

@@ -28,7 +28,9 @@
 #   pm.raw           two AC plots of loop gains T0/prod(1 + s/p) (see make_pm)
 #   wakeup.raw       power-up: EN at 1.135 us, tails settle (1 %) at 8.5 and 11.5 us,
 #                    common mode (10 mV) at 10.5 us, READY at 33.135 us, RST falls at
-#                    25.135 us with a 1.5 mV differential step
+#                    25.135 us with a 1.5 mV differential step; RST high 0.07 us after EN
+#   wakeup_glitch.raw the same with RST low for 0.2 us at 5 us and READY high for 0.1 us
+#                    at 20 us: two power-up glitches
 #   clockstop.raw    READY high from 33 us; the clock stops at 45 us (READY falls at 46 us,
 #                    the tail decays to 5 % with tau 4 us: 83.81 % in the period before), restarts
 #                    at 75 us (tail back from 75.2 us, tau 1.5 us: within 1 % from 82 us; READY
@@ -354,7 +356,7 @@ proc approach {t ta tau from to} {
     return [expr {$to + ($from - $to) * exp(-($t - $ta) / $tau)}]
 }
 
-proc make_wakeup {} {
+proc make_wakeup {{name wakeup.raw} {glitch 0}} {
     global pi GEN
     set ten 1.13e-6
     set trst 25.13e-6
@@ -362,15 +364,25 @@ proc make_wakeup {} {
     set trdy 33.13e-6
     set breaks [list $ten [expr {$ten + 10e-9}] 1.2e-6 1.21e-6 $trst [expr {$trst + 10e-9}] \
                     $tstep [expr {$tstep + 1e-9}] $trdy [expr {$trdy + 10e-9}] 1.5e-6 1.6e-6]
+    if {$glitch} {
+        lappend breaks 5e-6 5.01e-6 5.2e-6 5.21e-6 20e-6 20.01e-6 20.1e-6 20.11e-6
+    }
     set t [time_grid 40e-6 10e-9 40e-9 $breaks]
     set rows {}
     foreach x $t {
         set w [expr {2 * $pi * 2e6 * $x}]
         set en [ramp $x $ten 1.2]
         set ready [ramp $x $trdy 1.2]
+        if {$glitch} {
+            # a 0.2 us drop of RST at 5 us and a 0.1 us pulse of READY at 20 us
+            set ready [expr {$ready + [ramp $x 20e-6 1.2] - [ramp $x 20.1e-6 1.2]}]
+        }
         set stuck [expr {1e-3 * sin(2 * $pi * 1e5 * $x)}]
         # RST: low while powered down, high from 1.2 us, falls at 25.13 us
         set rst [expr {[ramp $x 1.2e-6 1.2] - [ramp $x $trst 1.2]}]
+        if {$glitch} {
+            set rst [expr {$rst - [ramp $x 5e-6 1.2] + [ramp $x 5.2e-6 1.2]}]
+        }
         # tails: 1 % at 8.5 us and 11.5 us (clock-period means), 5 % clock ripple
         set i1 [expr {-0.26e-6 * (1.0 - [approach $x 1.5e-6 1.5e-6 1.0 0.0]) * (1 + 0.05 * sin($w))}]
         set i2 [expr {0.26e-6 * (1.0 - [approach $x 1.35e-6 2.2e-6 1.0 0.0]) * (1 + 0.05 * sin($w + 1.0))}]
@@ -382,7 +394,7 @@ proc make_wakeup {} {
         lappend rows [list $x $en $ready $stuck $rst [expr {$cm + 0.5 * $vd}] \
                           [expr {$cm - 0.5 * $vd}] $i1 $i2]
     }
-    write_raw wakeup.raw binary [dict create title "$GEN: wake-up case" \
+    write_raw $name binary [dict create title "$GEN: wake-up case[expr {$glitch ? { with glitches} : {}}]" \
         plotname "Transient Analysis" complex 0 \
         names {time v(en) v(ready) v(ready_stuck) v(rst) v(outp) v(outn) i(vtail1) i(vtail2)} \
         types {time voltage voltage voltage voltage voltage voltage current current} \
@@ -517,6 +529,7 @@ make_spur
 make_noise
 make_pm
 make_wakeup
+make_wakeup wakeup_glitch.raw 1
 make_clockstop
 make_small
 write_truncated trunc_corner.raw corner_89k.raw 0.15
