@@ -9,27 +9,31 @@ biases each subthreshold PMOS pair, whose transconductance is I_tail / (2 n UT),
 cancel and fc = Cs f ln K / (4 pi alpha C).
 
 ```
-            CK1,CK2                     EN (always-on domain, VDD)
-               |                         |
-               v                         +--> EN buffer --> header PMOS: VDD -> VDDA
-       +--------------+  VBN_REF  +-----------+ ITAIL1..4, ICM1..4, VCM  +------------------+
-VDDA ->|  ref_scbeta  |---------->| bias_dist |------------------------->|      biquad       |
-       | K = 24, Cs,Cp|           | alpha = 2 |                          | 4 x gm_cell,      |
-       +--------------+           +-----------+                  INP --->| Cd1, Cd2 (MIM),   |---> OUTP
-             | BIAS_OK                                           INN --->| reset switches    |---> OUTN
-             v                                                           +------------------+
-   AND(EN) --+--> seq_wake (SystemVerilog, CK1.EN through a plain AND) --RST_INT--^
-                     |
-                     +--> READY
+            CK1,CK2                     EN (always-on domain, VDD: EN buffer, header driver,
+               |                         |  clock AND, READY's isolation AND)
+               |                         +--> EN buffer (en_a) / inverter --> header PMOS: VDD -> VDDA
+       +-------|------------------------------------+
+       |  core (drawn)                              | ITAIL1..4, ICM1..4, VCM  +------------------+
+VDDA ->|  ref_scbeta --VBN_REF--> bias_dist         |------------------------->|      biquad       |
+       |  K = 24, Cs, Cp          alpha = 2         |                  INP --->| 4 x gm_cell,      |---> OUTP
+       |  X (loop lost) and Y (clock lost) detectors |                  INN --->| Cd1, Cd2 (MIM),   |---> OUTN
+       +--------------------------------------------+                          | reset switches    |
+             | BIAS_OK                                                         +------------------+
+             v                                                                        ^ RST_INT
+   seq_wake (SystemVerilog, behind the header, clocked by CK1.EN) ---------------------+
+             |
+             +--> READY (isolated by EN)
 ```
 
-Blocks: `cells/` (xschem leaf cells ref_scbeta, bias_dist, gm_cell), `spice/` (biquad and
-the top level tunella, hand-written SPICE), `rtl/seq_wake.sv` (the wake-up sequencer),
-`flow/` (its synthesis onto sg13g2_stdcell and the netlist's SPICE), `benches/` (ngspice
-decks and the tempco command), `meas/` (the measurements in Tcl), `tests/` (tcltest and its
-generated cases), `signoff/` (the sign-off configuration, the locked limits and the open
-items), `docs/` (review table, design failures). The plan is architecture.md and the
-statement of work is specification.md, beside the project.
+Blocks: `cells/` (xschem leaf cells: `core`, which wires `ref_scbeta` and `bias_dist` as the
+one drawn cell, and `gm_cell`), `layout/` (the core drawn by one Magic Tcl script with the
+kit's device generators, and its extraction), `spice/` (biquad and the top level tunella,
+hand-written SPICE), `rtl/seq_wake.sv` (the wake-up sequencer), `flow/` (its synthesis onto
+sg13g2_stdcell and the netlist's SPICE), `benches/` (ngspice decks and the tempco command),
+`meas/` (the measurements in Tcl), `tests/` (tcltest, its generated cases and the planted
+faults), `signoff/` (the sign-off configurations, the locked limits and the open items),
+`docs/` (review table, design failures, the layout's picture). The plan is architecture.md
+and the statement of work is specification.md, beside the project.
 
 ## Results
 
@@ -70,18 +74,20 @@ transistors), tempco 516 s (three corner runs in a row). CI wall time: 1264 s.
 
 Two commands, from a fresh clone:
 
-    make          # the main job: netlists, the sequencer's views, then the whole macro at
-                  # the typical corner (corner, hd3, noise, supply) with its figures
-    make test     # tcltest, then signoff run on each configuration in signoff/, then the
-                  # open items (signoff/pending)
+    make          # the main job: netlists, the drawn core and its extraction, the
+                  # sequencer's views, then the whole macro at the typical corner (corner,
+                  # hd3, noise, supply) with its figures
+    make test     # tcltest, then signoff run on each configuration in signoff/ (core.toml
+                  # and tunella.toml, side by side), then the open items (signoff/pending)
 
 Both install the Debian packages they call (make, tcl) when missing and check for the
 rest. The project needs, on the path: ngspice 45 with its XSPICE code models and the
-Icarus bridge ivlng, Icarus Verilog, Yosys, xschem, and `signoff`, the project's sign-off
-tool; and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`. `bash .ci/run` is what CI runs: it
-installs the packages and calls `make test`.
+Icarus bridge ivlng, Icarus Verilog, Yosys, xschem, Magic, and `signoff`, the project's
+sign-off tool; and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`. `bash .ci/run` is what CI
+runs: it installs the packages and calls `make test`.
 
-`signoff run` judges the design against the locked limits (signoff/tunella.limits.toml, an
-unchanged copy of the specification's). Only a last line of SIGNOFF PASS is signed off;
+`signoff run` judges the design against the locked limits (signoff/tunella.limits.toml for
+the whole macro and signoff/core.limits.toml for the drawn core, unchanged copies of the
+specification's). Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which `make test` prints.
