@@ -488,8 +488,8 @@ C {lab_pin.sym} 3260 240 0 1 {name=l30 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 360 0 0 {name=st3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 3260 360 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 460 0 0 {name=st4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3380 230 2 1 {name=st5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3380 370 2 1 {name=st6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 230 2 1 {name=st5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 370 2 1 {name=st6 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 3400 270 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 230 0 1 {name=l33 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3400 330 0 1 {name=l34 sig_type=std_logic lab=VDDA}
@@ -578,7 +578,7 @@ weak (W/L 1/27)} 2995 560 0 0 0.28 0.28 {}
 T {Schmitt inverter X -> okx
 (hysteresis on a slow node):
 st1-st4 0.3/0.5,
-feedback st5, st6 0.3/0.13} 3280 470 0 0 0.28 0.28 {}
+feedback st5, st6 0.3/0.5} 3280 470 0 0 0.28 0.28 {}
 T {two-phase sample and hold
 of vbp (sh1, sh2 0.15/1):
 a stopped clock freezes hv,

@@ -588,7 +588,7 @@ set pdevs {
     g2a 0.5 0.13 n2 CK2 VDDA      g2b 0.5 0.13 n2 EN_A VDDA     p2a 0.5 0.13 p2 n2 VDDA
     ien1r 0.5 0.13 enbr EN_A VDDA pd1 0.5 0.13 vbp EN_A VDDA
     sx1 0.15 1 tx n1 VDDA         sx2 0.15 1 X n2 tx            px 0.3 0.13 X EN_A VDDA
-    st2 0.3 0.5 okx X s1          st1 0.3 0.5 s1 X VDDA         st5 0.3 0.13 s1 okx VSS
+    st2 0.3 0.5 okx X s1          st1 0.3 0.5 s1 X VDDA         st5 0.3 0.5 s1 okx VSS 
     sh1 0.15 1 hm n1 vbp          sh2 0.15 1 hv n2 hm           my 1 1 Y hv VDDA
     iy1 0.45 0.5 oky Y VDDA       na1 0.3 0.13 okn okx VDDA     na2 0.3 0.13 okn oky VDDA
     bo1 0.5 0.13 BIAS_OK okn VDDA ien1b 0.5 0.13 enbb EN_A VDDA pd2b 0.5 0.13 vbpt EN_A VDDA
@@ -599,7 +599,7 @@ set ndevs {
     g2c 0.5 0.13 n2 CK2 g2m       g2d 0.5 0.13 g2m EN_A VSS     p2b 0.3 0.13 p2 n2 VSS
     ien2r 0.3 0.13 enbr EN_A VSS  pd2r 0.5 0.13 VBN_REF enbr VSS
     sd 0.15 10 X VBN_REF VSS      inj 0.15 4 vbp X inj          inje 0.3 0.13 inj EN_A VSS
-    st3 0.3 0.5 okx X s2          st4 0.3 0.5 s2 X VSS          st6 0.3 0.13 s2 okx VDDA
+    st3 0.3 0.5 okx X s2          st4 0.3 0.5 s2 X VSS          st6 0.3 0.5 s2 okx VDDA 
     sy1 0.15 1 Y p1 ty            sy2 0.15 1 ty p2 tym          sy3 0.15 1 tym p2 VSS
     iy2 0.15 0.5 oky Y VSS        na3 0.3 0.13 okn okx nam      na4 0.3 0.13 nam oky VSS
     bo2 0.3 0.13 BIAS_OK okn VSS  ien2b 0.3 0.13 enbb EN_A VSS  pd3 0.3 0.13 VCM enbb VSS
