@@ -43,6 +43,12 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **fc fell from 99.6 to 96.4 kHz at tt once the mirrors were cascoded (RV-4).** Cause: the bias
   copy's drain at 0.62 V against M3's 0.40 V had added 3 to 5 % of copy error, more at ff than at
   ss; the wide 40/1 cascode over each stack removes it. Fix: Cs halves 29.2 to 29.6 um.
+- **The supply bench on the extracted core stopped with 'timestep too small' at node inp at
+  1.647 us**, while okx flipped. Cause: the Schmitt trigger's feedback devices st5 and st6 at
+  0.3/0.13 um closed a loop fast enough to make the flip a stiff step. Fix: st5 and st6 at
+  0.3/0.5 um (schematic and core.tcl): the supply bench ran through at tt (idd 4.908 uA,
+  t_ready 34.5 us); clockstop at tt then read 1.325 us from the clock stop to READY low
+  (tail 93.2 %), 1.275 us from the forced loss (52.8 %) and 35.5 us from the restart to READY.
 
 ## Bias distribution (bias_dist)
 
@@ -167,6 +173,14 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   (two copies), and the deck sets reltol 1e-3: 182 s, iref_ratio 1.0000170 against 1.0000108.
 - **The clockstop bench's post failed (a shell syntax error)**: the vector name i(vt1) in the
   post's command line. Fix: vt1#branch.
+- **The clockstop bench stopped at slow_cold with "time reversal ... in Icarus Shim VPI"
+  ("XSPICE time is behind vtime").** Cause: d_cosim's output delay (300 ps) was shorter than
+  the analog step, so the digital side ran ahead of a step that ngspice then cut back. Fix: the
+  d_cosim delay is 20 ns, at least the benches' largest step, so that a step is never cut
+  behind an event (the gates' own delay is about 0.3 ns; 20 ns is 4 % of the 500 ns clock
+  period), and the reset source holds RST_INT high for the first 25 ns. With that change clockstop
+  ran through at slow_cold (1.359 us from the clock stop to READY low, 1.311 us from the forced
+  loss, margin 23.5 us; `signoff sim ... clockstop --corner slow_cold`) and tests/seq passed.
 
 ## Measurements
 
