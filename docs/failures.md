@@ -181,6 +181,13 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   period), and the reset source holds RST_INT high for the first 25 ns. With that change clockstop
   ran through at slow_cold (1.359 us from the clock stop to READY low, 1.311 us from the forced
   loss, margin 23.5 us; `signoff sim ... clockstop --corner slow_cold`) and tests/seq passed.
+- **The whole CI ran far over its 30 minutes once every bench simulated the extracted core with
+  the RV-1 detectors** (after 45 min the corner samples, hd3, noise and wakeup were done, the
+  rest not). Cause: each clock edge took about 80 time points with reltol 1e-4 and chgtol 1e-15
+  (357 points a clock period), so a corner deck took about 500 s of one thread. Fix: reltol 1e-3
+  and the default chgtol in [spice] options: 112 points a period, 161 s of one thread at tt, fc
+  99873.75 against 99871.23 Hz; mismatch sample 14, which once stopped at 11.3 us, ran through
+  (98710.28 against 98705.58 Hz). Runs of the tt deck and sample 14 of that CI run by hand.
 
 ## Measurements
 
