@@ -6,6 +6,11 @@
 * second-order low-pass to the four tone gains and reports its -3 dB point (fc_hz), and
 * the ripple of tail current 1 at the clock (tail_ripple_pct).
 
+* reltol 1e-3 for this deck (the run's options set 1e-4; chgtol stays 1e-15): each clock edge
+* took about 80 time points and the deck about 500 s of one thread on the extracted core; with
+* 1e-3 about 35 points an edge and 198 s, fc at tt 99872.2 against 99871.2 Hz (docs/failures.md).
+.option reltol=1e-3
+
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice
 bvd vdiff 0 V = 2m*(sin(2*pi*20k*time) + sin(2*pi*60k*time) + sin(2*pi*100k*time) + sin(2*pi*140k*time))

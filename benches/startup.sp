@@ -18,7 +18,7 @@
 * Cs f dV, dV = VDDA - VR and Cs the two halves as the kit's model gives them at this corner
 * (a replica measured in the same run) (design review DR-1).
 
-* reltol 1e-3 for this deck (core.toml's options set 1e-4): the ratios are judged to 1 %, and at
+* reltol 1e-3 for this deck (the run's options set 1e-4): the ratios are judged to 1 %, and at
 * tt the schematic's iref_ratio was 1.0000170 against 1.0000108 with 1e-4, in 182 s against
 * 340 s of one thread.
 .option reltol=1e-3

@@ -184,10 +184,15 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **The whole CI ran far over its 30 minutes once every bench simulated the extracted core with
   the RV-1 detectors** (after 45 min the corner samples, hd3, noise and wakeup were done, the
   rest not). Cause: each clock edge took about 80 time points with reltol 1e-4 and chgtol 1e-15
-  (357 points a clock period), so a corner deck took about 500 s of one thread. Fix: reltol 1e-3
-  and the default chgtol in [spice] options: 112 points a period, 161 s of one thread at tt, fc
-  99873.75 against 99871.23 Hz; mismatch sample 14, which once stopped at 11.3 us, ran through
-  (98710.28 against 98705.58 Hz). Runs of the tt deck and sample 14 of that CI run by hand.
+  (357 points a clock period), so a corner deck took about 500 s of one thread; the corner deck
+  runs 47 times in CI (3 corners, 20 samples, tempco, and the fault runs). First fix: reltol
+  1e-3 and the default chgtol for every bench (161 s, fc 99873.75 against 99871.23 Hz at tt);
+  but in the CI run that followed mismatch samples 3 and 11 of the corner deck stopped on
+  'timestep too small' at 1.6 us, the pdown deck's operating point failed at slow_cold and the
+  supply deck stopped at 1.14 us at tt (node inp). Fix: the run's options stay reltol 1e-4 and
+  chgtol 1e-15, and the corner deck alone sets reltol 1e-3: the three corners and the 20
+  samples ran through their first 15 us (by hand, from that CI run's decks), and the tt deck
+  took 198 s alone with fc 99872.24 Hz.
 
 ## Measurements
 
