@@ -25,6 +25,11 @@ xeninv enb EN vddi VSS sg13g2_inv_1
 * header: W/L = 20 gives about 0.6 kohm at 1.08 V, 0 C (under 5 mV at 5 uA); L = 0.5 um
 * keeps its off-state leakage at ff 70 C in the nA range
 xhdr VDDA enb vddi vddi sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+* VDDA clamp: while EN is low it holds the switched domain at VSS, so that no node of it floats
+* (unclamped, the power-down operating point at ss 0 C did not converge, docs/failures.md);
+* 0.3/0.5: small against the header, its own leakage small while the domain runs; it is off
+* (enb low) whenever the header is on
+xclamp VDDA enb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 * VDDA decoupling, MIM (no gate leakage): 5 pF holds a 0.13 pC phase packet to 26 mV
 * peak, recovered through the header in a few ns
 xdec VDDA VSS cap_cmim w=57.7u l=57.7u m=1

@@ -101,6 +101,14 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   after 62). Cause: the flops' internal nodes ring. Fix: gear.
 - **In the d_cosim view RST_INT was low at t = 0**, while the gate view starts in reset.
   Fix: the output source holds RST_INT high for the first 2 ns.
+- **The power-down operating point did not converge at slow_cold (ss, 1.08 V, 0 C)** once
+  seq_wake sat behind the header (RV-3): gmin and source stepping failed ("trouble with node
+  inp") and ngspice fell back to a transient operating point, which the bench fails. Cause:
+  with the header off and leakage at 0 C nearly nil, every node of the switched domain (VDDA,
+  the flops' latches, VCM) floated. rshunt 1e12, more iterations, a nodeset of VDDA and gmin
+  1e-15 did not help. Fix: a 0.3/0.5 NMOS clamp from VDDA to VSS, gated by enb (on while EN is
+  low, off whenever the header is on): the operating point converged by itself, 0.024 nA at
+  slow_cold and 13.47 nA at fast_hot (12.65 nA before), by hand from that CI run's pdown decks.
 
 ## Benches and simulation
 
