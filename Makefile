@@ -6,6 +6,7 @@
 #   make netlist  xschem netlists of the leaf cells into build/
 #   make layout   the drawn core (layout/core.tcl in Magic) into build/core.gds
 #   make seq      the sequencer's views (Icarus, Yosys netlist, its SPICE)
+#   make flow     the sequencer through the OpenROAD flow, and its routed netlist's SPICE
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -26,7 +27,7 @@ deps:
 	    { DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb || \
 	      { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$deb; }; }; \
 	done
-	@for tool in ngspice iverilog yosys xschem magic signoff tclsh; do \
+	@for tool in ngspice iverilog yosys xschem magic openvaf openroad klayout signoff tclsh; do \
 	    command -v $$tool >/dev/null || { echo "$$tool is not on the path" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the kit is not at PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 
@@ -63,8 +64,11 @@ layout-png: build/core.gds
 	$(PYTHON_EXE) layout/png.py build/core.gds docs/core_layout.png 800
 
 -include mk/seq.mk
+-include mk/model.mk
+-include mk/flow.mk
+-include mk/plots.mk
 
-main: deps netlist layout seq
+main: deps netlist layout seq model
 	@for b in $(MAIN_BENCHES); do \
 	    echo "== $$b (tt)"; \
 	    signoff sim signoff/tunella.toml $$b --corner tt --samples 0 || exit 1; \
@@ -76,7 +80,7 @@ main: deps netlist layout seq
 # printed whole when it ends.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: deps netlist layout seq
+test: deps netlist layout seq model
 	@status=0; \
 	echo "== tcltest"; tclsh tests/all.tcl || status=1; \
 	for c in $(CONFIGS); do \
@@ -94,7 +98,7 @@ test: deps netlist layout seq
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout seq
+signoff: netlist layout seq model
 	@status=0; for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
 	    signoff run $$c || status=1; \

@@ -8,7 +8,7 @@
 * last 10 us.
 
 .include ../spice/tunella.spice
-.include ../build/seq_wake_gates.spice
+.include ../build/seq_wake_routed.spice
 
 vvdd vdd 0 {vdd}
 vck1 ck1 0 pulse(0 {vdd} 10n 5n 5n 225n 500n)

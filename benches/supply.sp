@@ -13,7 +13,7 @@
 .option maxord=2 abstol=1e-14 vntol=1e-7 rshunt=1e12
 
 .include macro.spice
-.include ../build/seq_wake_gates.spice
+.include ../build/seq_wake_routed.spice
 vvd vdiff 0 0
 
 .control

@@ -1,163 +1,205 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -420 0 0 {name=pVDDA lab=VDDA}
-C {iopin.sym} -700 -380 0 0 {name=pVSS lab=VSS}
-C {ipin.sym} -700 -340 0 0 {name=pINP lab=INP}
-C {ipin.sym} -700 -300 0 0 {name=pINN lab=INN}
-C {opin.sym} -700 -260 0 0 {name=pOUTP lab=OUTP}
-C {opin.sym} -700 -220 0 0 {name=pOUTN lab=OUTN}
-C {iopin.sym} -700 -180 0 0 {name=pTAIL lab=TAIL}
-C {iopin.sym} -700 -140 0 0 {name=pICM lab=ICM}
-C {ipin.sym} -700 -100 0 0 {name=pVCM lab=VCM}
-C {opin.sym} -700 -60 0 0 {name=pCMO lab=CMO}
-C {ipin.sym} -700 -20 0 0 {name=pCMG lab=CMG}
-T {gm_cell: fully differential subthreshold transconductor (PMOS pair, n-well on TAIL)} -760 -700 0 0 0.4 0.4 {}
-T {I1-I2 = I_tail*tanh(Vd/(2 n UT)), gm = I_tail/(2 n UT); non-inverting: INP up -> more current into OUTP} -760 -650 0 0 0.25 0.25 {}
-T {TAIL and ICM each take one I_tail from a PMOS source in bias_dist; VCM biases the cascodes and the CMFB reference} -760 -620 0 0 0.25 0.25 {}
-T {VDDA: no device here (the pair sits on TAIL, the CMFB on ICM); kept for the interface and the layout's n-well ring} -760 -590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MP1S l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -450 20 -470 {lab=TAIL}
-C {lab_pin.sym} 20 -470 0 1 {name=l15 sig_type=std_logic lab=TAIL}
-N 20 -390 20 -370 {lab=P1}
-C {lab_pin.sym} 20 -370 0 1 {name=l17 sig_type=std_logic lab=P1}
-N -20 -420 -60 -420 {lab=INP}
-C {lab_pin.sym} -60 -420 0 0 {name=l19 sig_type=std_logic lab=INP}
-N 20 -420 70 -420 {lab=TAIL}
-C {lab_pin.sym} 70 -420 0 1 {name=l21 sig_type=std_logic lab=TAIL}
-T {source half of the INP device, works in triode: S/(W/L) 4 sets VSG (0.24 V at ff 70 C) so VSD = VSG clears 4 UT at +-50 mV; 16 um2 for flicker (it controls the current)} 160 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=MP1D l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -310 20 -330 {lab=P1}
-C {lab_pin.sym} 20 -330 0 1 {name=l25 sig_type=std_logic lab=P1}
-N 20 -250 20 -230 {lab=OUTN}
-C {lab_pin.sym} 20 -230 0 1 {name=l27 sig_type=std_logic lab=OUTN}
-N -20 -280 -60 -280 {lab=INP}
-C {lab_pin.sym} -60 -280 0 0 {name=l29 sig_type=std_logic lab=INP}
-N 20 -280 70 -280 {lab=TAIL}
-C {lab_pin.sym} 70 -280 0 1 {name=l31 sig_type=std_logic lab=TAIL}
-T {drain half, 4x the source half: output conductance / 5 with no bias and no headroom (stack = one device, W/L 3.2, n = 1.43)} 160 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MP2S l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -170 20 -190 {lab=TAIL}
-C {lab_pin.sym} 20 -190 0 1 {name=l35 sig_type=std_logic lab=TAIL}
-N 20 -110 20 -90 {lab=P2}
-C {lab_pin.sym} 20 -90 0 1 {name=l37 sig_type=std_logic lab=P2}
-N -20 -140 -60 -140 {lab=INN}
-C {lab_pin.sym} -60 -140 0 0 {name=l39 sig_type=std_logic lab=INN}
-N 20 -140 70 -140 {lab=TAIL}
-C {lab_pin.sym} 70 -140 0 1 {name=l41 sig_type=std_logic lab=TAIL}
-T {as MP1S (own instance: own mismatch draw)} 160 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP2D l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -30 20 -50 {lab=P2}
-C {lab_pin.sym} 20 -50 0 1 {name=l45 sig_type=std_logic lab=P2}
-N 20 30 20 50 {lab=OUTP}
-C {lab_pin.sym} 20 50 0 1 {name=l47 sig_type=std_logic lab=OUTP}
-N -20 0 -60 0 {lab=INN}
-C {lab_pin.sym} -60 0 0 0 {name=l49 sig_type=std_logic lab=INN}
-N 20 0 70 0 {lab=TAIL}
-C {lab_pin.sym} 70 0 0 1 {name=l51 sig_type=std_logic lab=TAIL}
-T {as MP1D} 160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MLC1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 150 20 130 {lab=OUTP}
-C {lab_pin.sym} 20 130 0 1 {name=l55 sig_type=std_logic lab=OUTP}
-N 20 210 20 230 {lab=XP}
-C {lab_pin.sym} 20 230 0 1 {name=l57 sig_type=std_logic lab=XP}
-N -20 180 -60 180 {lab=VCM}
-C {lab_pin.sym} -60 180 0 0 {name=l59 sig_type=std_logic lab=VCM}
-N 20 180 70 180 {lab=VSS}
-C {lab_pin.sym} 70 180 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {cascode, gate on VCM: its VGS (0.21-0.29 V) is its own VDS headroom at -50 mV; L 10u for gain (NMOS gds ~0.5/V x I, halo)} 160 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=ML1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 290 20 270 {lab=XP}
-C {lab_pin.sym} 20 270 0 1 {name=l65 sig_type=std_logic lab=XP}
-N 20 350 20 370 {lab=VSS}
-C {lab_pin.sym} 20 370 0 1 {name=l67 sig_type=std_logic lab=VSS}
-N -20 320 -60 320 {lab=CMG}
-C {lab_pin.sym} -60 320 0 0 {name=l69 sig_type=std_logic lab=CMG}
-N 20 320 70 320 {lab=VSS}
-C {lab_pin.sym} 70 320 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {load, I_tail/2: W/L 0.2 keeps CMG >= 0.17 V (ff 70 C); 20 um2: 12% of the flicker at 1 kHz, sigma(VT) 0.9 mV} 160 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MLC2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 430 20 410 {lab=OUTN}
-C {lab_pin.sym} 20 410 0 1 {name=l75 sig_type=std_logic lab=OUTN}
-N 20 490 20 510 {lab=XN}
-C {lab_pin.sym} 20 510 0 1 {name=l77 sig_type=std_logic lab=XN}
-N -20 460 -60 460 {lab=VCM}
-C {lab_pin.sym} -60 460 0 0 {name=l79 sig_type=std_logic lab=VCM}
-N 20 460 70 460 {lab=VSS}
-C {lab_pin.sym} 70 460 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {as MLC1} 160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ML2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 570 20 550 {lab=XN}
-C {lab_pin.sym} 20 550 0 1 {name=l85 sig_type=std_logic lab=XN}
-N 20 630 20 650 {lab=VSS}
-C {lab_pin.sym} 20 650 0 1 {name=l87 sig_type=std_logic lab=VSS}
-N -20 600 -60 600 {lab=CMG}
-C {lab_pin.sym} -60 600 0 0 {name=l89 sig_type=std_logic lab=CMG}
-N 20 600 70 600 {lab=VSS}
-C {lab_pin.sym} 70 600 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {as ML1} 160 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1520 -450 1520 -470 {lab=ICM}
-C {lab_pin.sym} 1520 -470 0 1 {name=l95 sig_type=std_logic lab=ICM}
-N 1520 -390 1520 -370 {lab=VSS}
-C {lab_pin.sym} 1520 -370 0 1 {name=l97 sig_type=std_logic lab=VSS}
-N 1480 -420 1440 -420 {lab=OUTP}
-C {lab_pin.sym} 1440 -420 0 0 {name=l99 sig_type=std_logic lab=OUTP}
-N 1520 -420 1570 -420 {lab=ICM}
-C {lab_pin.sym} 1570 -420 0 1 {name=l101 sig_type=std_logic lab=ICM}
-T {CM sense of OUTP: I_tail/4, W/L 2: VSG keeps ICM below VDDA-0.15 up to VCM 0.55 V (ss 0 C); moderate inversion widens its range} 1660 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -280 0 0 {name=MC2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1520 -310 1520 -330 {lab=ICM}
-C {lab_pin.sym} 1520 -330 0 1 {name=l105 sig_type=std_logic lab=ICM}
-N 1520 -250 1520 -230 {lab=VSS}
-C {lab_pin.sym} 1520 -230 0 1 {name=l107 sig_type=std_logic lab=VSS}
-N 1480 -280 1440 -280 {lab=OUTN}
-C {lab_pin.sym} 1440 -280 0 0 {name=l109 sig_type=std_logic lab=OUTN}
-N 1520 -280 1570 -280 {lab=ICM}
-C {lab_pin.sym} 1570 -280 0 1 {name=l111 sig_type=std_logic lab=ICM}
-T {CM sense of OUTN; the two drains join and go to VSS} 1660 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -140 0 0 {name=MC3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1520 -170 1520 -190 {lab=ICM}
-C {lab_pin.sym} 1520 -190 0 1 {name=l115 sig_type=std_logic lab=ICM}
-N 1520 -110 1520 -90 {lab=CMO}
-C {lab_pin.sym} 1520 -90 0 1 {name=l117 sig_type=std_logic lab=CMO}
-N 1480 -140 1440 -140 {lab=VCM}
-C {lab_pin.sym} 1440 -140 0 0 {name=l119 sig_type=std_logic lab=VCM}
-N 1520 -140 1570 -140 {lab=ICM}
-C {lab_pin.sym} 1570 -140 0 1 {name=l121 sig_type=std_logic lab=ICM}
-T {reference side (two devices like MC1, MC2): I_tail/2 at balance into MD; output CM up -> more current here -> CMO, CMG up: negative feedback} 1660 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MC4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1520 -30 1520 -50 {lab=ICM}
-C {lab_pin.sym} 1520 -50 0 1 {name=l125 sig_type=std_logic lab=ICM}
-N 1520 30 1520 50 {lab=CMO}
-C {lab_pin.sym} 1520 50 0 1 {name=l127 sig_type=std_logic lab=CMO}
-N 1480 0 1440 0 {lab=VCM}
-C {lab_pin.sym} 1440 0 0 0 {name=l129 sig_type=std_logic lab=VCM}
-N 1520 0 1570 0 {lab=ICM}
-C {lab_pin.sym} 1570 0 0 1 {name=l131 sig_type=std_logic lab=ICM}
-T {as MC3} 1660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 180 0 0 {name=MD l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1520 150 1520 130 {lab=CMG}
-C {lab_pin.sym} 1520 130 0 1 {name=l135 sig_type=std_logic lab=CMG}
-N 1520 210 1520 230 {lab=VSS}
-C {lab_pin.sym} 1520 230 0 1 {name=l137 sig_type=std_logic lab=VSS}
-N 1480 180 1440 180 {lab=CMG}
-C {lab_pin.sym} 1440 180 0 0 {name=l139 sig_type=std_logic lab=CMG}
-N 1520 180 1570 180 {lab=VSS}
-C {lab_pin.sym} 1570 180 0 1 {name=l141 sig_type=std_logic lab=VSS}
-T {diode = copy of ML1, ML2: loads carry I_tail/2 each at balance} 1660 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 320 0 0 {name=CFP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-N 1500 290 1500 270 {lab=CMG}
-C {lab_pin.sym} 1500 270 0 1 {name=l145 sig_type=std_logic lab=CMG}
-N 1500 350 1500 370 {lab=OUTP}
-C {lab_pin.sym} 1500 370 0 1 {name=l147 sig_type=std_logic lab=OUTP}
-T {150 fF OUTP to CMG: CM Miller feedback: CM loop PM about 60 deg or more for one cell or three on a node; differential: 150 fF per side to ground (counts in C)} 1660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 460 0 0 {name=CFN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-N 1500 430 1500 410 {lab=CMG}
-C {lab_pin.sym} 1500 410 0 1 {name=l151 sig_type=std_logic lab=CMG}
-N 1500 490 1500 510 {lab=OUTN}
-C {lab_pin.sym} 1500 510 0 1 {name=l153 sig_type=std_logic lab=OUTN}
-T {as CFP; bottom plate (MINUS) on the output} 1660 440 0 0 0.2 0.2 {}
+N 100 0 200 0 {}
+N 200 0 230 0 {}
+N 230 0 530 0 {}
+N 530 0 560 0 {}
+N 200 0 200 50 {}
+N 200 80 230 80 {}
+N 200 110 200 150 {}
+N 200 180 230 180 {}
+N 230 0 230 80 {}
+N 230 80 230 180 {}
+N 160 80 120 80 {}
+N 160 180 120 180 {}
+N 120 80 120 130 {}
+N 120 130 120 180 {}
+N 60 130 120 130 {}
+N 200 210 200 260 {}
+N 200 260 200 310 {}
+N 100 260 200 260 {}
+N 200 260 320 260 {}
+N 240 340 260 340 {}
+N 200 340 170 340 {}
+N 200 370 200 410 {}
+N 200 440 170 440 {}
+N 200 470 200 540 {}
+N 170 340 170 440 {}
+N 170 440 170 540 {}
+N 240 440 320 440 {}
+N 320 440 380 440 {}
+N 380 440 440 440 {}
+N 440 440 520 440 {}
+N 380 440 380 480 {}
+N 320 260 320 320 {}
+N 320 380 320 440 {}
+N 560 0 560 50 {}
+N 560 80 530 80 {}
+N 560 110 560 150 {}
+N 560 180 530 180 {}
+N 530 0 530 80 {}
+N 530 80 530 180 {}
+N 600 80 640 80 {}
+N 600 180 640 180 {}
+N 640 80 640 130 {}
+N 640 130 640 180 {}
+N 640 130 700 130 {}
+N 560 210 560 260 {}
+N 560 260 560 310 {}
+N 560 260 660 260 {}
+N 440 260 560 260 {}
+N 520 340 500 340 {}
+N 560 340 590 340 {}
+N 560 370 560 410 {}
+N 560 440 590 440 {}
+N 560 470 560 540 {}
+N 590 340 590 440 {}
+N 590 440 590 540 {}
+N 440 260 440 320 {}
+N 440 380 440 440 {}
+N 100 540 170 540 {}
+N 170 540 200 540 {}
+N 200 540 560 540 {}
+N 560 540 590 540 {}
+N 590 540 900 540 {}
+N 900 540 1040 540 {}
+N 1040 540 1320 540 {}
+N 900 0 1040 0 {}
+N 1040 0 1180 0 {}
+N 1180 0 1320 0 {}
+N 1320 0 1360 0 {}
+N 900 0 900 30 {}
+N 900 30 900 50 {}
+N 900 80 920 80 {}
+N 920 80 920 30 {}
+N 920 30 900 30 {}
+N 860 80 840 80 {}
+N 900 110 900 540 {}
+N 1040 0 1040 30 {}
+N 1040 30 1040 50 {}
+N 1040 80 1060 80 {}
+N 1060 80 1060 30 {}
+N 1060 30 1040 30 {}
+N 1000 80 980 80 {}
+N 1040 110 1040 540 {}
+N 1180 0 1180 30 {}
+N 1180 30 1180 50 {}
+N 1180 80 1200 80 {}
+N 1200 80 1200 30 {}
+N 1200 30 1180 30 {}
+N 1120 80 1140 80 {}
+N 1180 110 1180 160 {}
+N 1320 0 1320 30 {}
+N 1320 30 1320 50 {}
+N 1320 80 1340 80 {}
+N 1340 80 1340 30 {}
+N 1340 30 1320 30 {}
+N 1280 80 1260 80 {}
+N 1320 110 1320 160 {}
+N 1180 160 1320 160 {}
+N 1320 160 1380 160 {}
+N 1220 320 1260 320 {}
+N 1260 320 1320 320 {}
+N 1320 320 1320 370 {}
+N 1280 400 1260 400 {}
+N 1260 400 1260 320 {}
+N 1320 400 1340 400 {}
+N 1340 400 1340 430 {}
+N 1340 430 1320 430 {}
+N 1320 430 1320 540 {}
+C {iopin.sym} 100 -80 0 1 {name=pVDDA lab=VDDA}
+C {iopin.sym} 100 540 0 1 {name=pVSS lab=VSS}
+C {iopin.sym} 100 0 0 1 {name=pTAIL lab=TAIL}
+C {ipin.sym} 60 130 0 0 {name=pINP lab=INP}
+C {ipin.sym} 700 130 0 1 {name=pINN lab=INN}
+C {opin.sym} 100 260 0 1 {name=pOUTN lab=OUTN}
+C {opin.sym} 660 260 0 0 {name=pOUTP lab=OUTP}
+C {iopin.sym} 1360 0 0 0 {name=pICM lab=ICM}
+C {ipin.sym} 1120 80 0 0 {name=pVCM lab=VCM}
+C {opin.sym} 1380 160 0 0 {name=pCMO lab=CMO}
+C {ipin.sym} 1220 320 0 0 {name=pCMG lab=CMG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 80 0 0 {name=MP1S l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=MP1D l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 80 0 1 {name=MP2S l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 180 0 1 {name=MP2D l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 340 0 1 {name=MLC2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 440 0 1 {name=ML2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 340 0 0 {name=MLC1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 440 0 0 {name=ML1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 260 340 0 1 {name=l1 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 500 340 0 0 {name=l2 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 380 480 0 0 {name=l3 sig_type=std_logic lab=CMG}
+C {sg13g2_pr/cap_cmim.sym} 320 350 2 0 {name=CFN model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 440 350 2 0 {name=CFP model=cap_cmim w=10u l=10u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 80 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 80 0 0 {name=MC2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 80 0 0 {name=MC3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 0 0 {name=MC4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 840 80 0 0 {name=l4 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 980 80 0 0 {name=l5 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1260 80 0 0 {name=l6 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MD l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+T {gm_cell: fully differential subthreshold transconductor (PMOS pair, n-well on TAIL)} -420 -330 0 0 0.8 0.8 {}
+T {I1-I2 = I_tail*tanh(Vd/(2 n UT)), gm = I_tail/(2 n UT); non-inverting: INP up -> more current into OUTP
+TAIL and ICM each take one I_tail from a PMOS source in bias_dist; VCM biases the cascodes and the CMFB reference} -420 -260 0 0 0.4 0.4 {}
+T {VDDA: no device here (the pair sits on TAIL, the CMFB on ICM);
+kept for the interface and the layout's n-well ring} 130 -100 0 0 0.28 0.28 {}
+T {MP1S, MP2S 8/2: source halves of the INP and INN
+devices, work in triode: S/(W/L) 4 sets VSG (0.24 V
+at ff 70 C) so VSD = VSG clears 4 UT at +-50 mV;
+16 um2 for flicker (it controls the current);
+own instances: own mismatch draws} -390 35 0 0 0.28 0.28 {}
+T {MP1D, MP2D 16/1 ng=2: drain halves, 4x the source
+half: output conductance / 5 with no bias and no
+headroom (stack = one device, W/L 3.2, n = 1.43)} -390 150 0 0 0.28 0.28 {}
+T {MLC1, MLC2 2/10: cascodes, gate on VCM: its VGS
+(0.21-0.29 V) is its own VDS headroom at -50 mV;
+L 10u for gain (NMOS gds ~0.5/V x I, halo)} -390 310 0 0 0.28 0.28 {}
+T {ML1, ML2 2/10: loads, I_tail/2: W/L 0.2 keeps
+CMG >= 0.17 V (ff 70 C); 20 um2: 12% of the
+flicker at 1 kHz, sigma(VT) 0.9 mV} -390 410 0 0 0.28 0.28 {}
+T {CFP, CFN 10 x 10 um MIM (150 fF),
+OUTP and OUTN to CMG: CM Miller
+feedback: CM loop PM about 60 deg
+or more for one cell or three on a
+node; differential: 150 fF per side
+to ground (counts in C); bottom
+plate (MINUS) on the output} 245 15 0 0 0.28 0.28 {}
+T {MC1, MC2 4/2: CM sense of OUTP,
+OUTN: I_tail/4 each, W/L 2: VSG
+keeps ICM below VDDA-0.15 up to
+VCM 0.55 V (ss 0 C); moderate
+inversion widens its range; the
+two drains join and go to VSS} 860 -130 0 0 0.28 0.28 {}
+T {MC3, MC4 4/2: reference side (two
+devices like MC1, MC2): I_tail/2 at
+balance into MD; output CM up ->
+more current here -> CMO, CMG up:
+negative feedback} 1160 -130 0 0 0.28 0.28 {}
+T {CMO and CMG are joined in the
+biquad (biquad_core brings them
+out apart, so that the stability
+bench can break each common-
+mode loop)} 1420 190 0 0 0.28 0.28 {}
+T {MD 2/10: diode = copy of
+ML1, ML2: loads carry I_tail/2
+each at balance} 1370 370 0 0 0.28 0.28 {}
+T {MP1S} 128 48 0 0 0.2 0.2 {}
+T {MP1D} 128 148 0 0 0.2 0.2 {}
+T {MP2S} 606 48 0 0 0.2 0.2 {}
+T {MP2D} 606 148 0 0 0.2 0.2 {}
+T {MLC2} 120 322 0 0 0.2 0.2 {}
+T {ML2} 126 422 0 0 0.2 0.2 {}
+T {MLC1} 600 322 0 0 0.2 0.2 {}
+T {ML1} 600 422 0 0 0.2 0.2 {}
+T {CFN} 330 336 0 0 0.2 0.2 {}
+T {CFP} 406 336 0 0 0.2 0.2 {}
+T {MC1} 906 108 0 0 0.2 0.2 {}
+T {MC2} 1046 108 0 0 0.2 0.2 {}
+T {MC3} 1186 108 0 0 0.2 0.2 {}
+T {MC4} 1326 108 0 0 0.2 0.2 {}
+T {MD} 1346 436 0 0 0.2 0.2 {}

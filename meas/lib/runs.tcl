@@ -1,0 +1,130 @@
+# What a command bench needs to run ngspice decks and read what they print (benches/model.tcl).
+# Sourced after the package tunella::meas, into the same namespace.
+#
+#   flatten_deck   a deck's lines with the project's .include files read in
+#   deck_text      a whole deck: title, header, netlist, parameters and a flattened body
+#   log_errors     the lines of an ngspice log that void its results
+#   run_ngspice    one ngspice run of a deck in its folder, its log checked
+#   read_figures   the figures "name = number" that a measurement script printed
+#   run_measure    a script of meas/ run on a record, its figures read
+
+namespace eval ::tunella::meas {}
+
+proc ::tunella::meas::Slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# flatten_deck path root ?top? -> list of lines: the deck with every .include read in
+# (a relative path is taken from the folder of the file that includes it), $ROOT made root,
+# and the top file's title line and any .end dropped. A missing include is an error.
+proc ::tunella::meas::flatten_deck {path root {top 1}} {
+    if {![file readable $path]} {
+        error "flatten_deck: can't read $path"
+    }
+    set out {}
+    set lines [split [string map [list {$ROOT} $root] [Slurp $path]] \n]
+    if {$top} {
+        set lines [lrange $lines 1 end]
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set inc [file normalize [file join [file dirname $path] $name]]
+            lappend out {*}[flatten_deck $inc $root 0]
+        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# deck_text title header netlist params body -> the text of a deck: the title line, the
+# header's text, an .include of the netlist (none if ""), one .param line for each key of
+# the dict params (7 digits) and the body's lines, then .end.
+proc ::tunella::meas::deck_text {title header netlist params body} {
+    set text "* $title\n$header"
+    if {![string match *\n $text]} {
+        append text \n
+    }
+    if {$netlist ne ""} {
+        append text ".include $netlist\n"
+    }
+    dict for {key value} $params {
+        append text ".param $key=[format %.7g $value]\n"
+    }
+    return "$text[join $body \n]\n.end\n"
+}
+
+# log_errors text -> the lines (trimmed) of an ngspice log that make its results worthless:
+# errors, fatal messages, aborted or stalled runs, unknown commands, vectors or parameters,
+# missing files and subcircuit calls that do not fit.
+proc ::tunella::meas::log_errors {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+            || [regexp {Timestep too small|simulation\(s\) aborted|interrupted due to error} $line]
+            || [regexp -nocase {no such (command|vector|plot)|undefined parameter|unable to open} $line]
+            || [regexp -nocase {too (few|many) parameters for subcircuit|is not a valid .* line} $line]
+            || [regexp -nocase {^\s*(doAnalyses|run simulation)\(s\)? .*(fail|abort)} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+
+# run_ngspice folder deck -> the log's text: ngspice -b DECK in FOLDER (its log DECK's
+# name .log beside it, stdout and stderr), which must exit 0 and log no error line.
+proc ::tunella::meas::run_ngspice {folder deck} {
+    set log [file join $folder [file rootname $deck].log]
+    set code [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}]
+    if {![file exists $log]} {
+        error "ngspice, $deck: no log (see $folder)"
+    }
+    set text [Slurp $log]
+    set bad [log_errors $text]
+    if {$code || [llength $bad]} {
+        error "ngspice, $deck: [expr {[llength $bad] ? [lindex $bad 0] : {a non-zero exit}}]; see $log"
+    }
+    return $text
+}
+
+# read_figures text names -> dict name value: the lines "name = number" of a measurement
+# script's output, which must hold each of names once, as a finite number.
+proc ::tunella::meas::read_figures {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    set out {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure $name in the output"
+        }
+        set values [dict get $found $name]
+        if {[llength $values] != 1} {
+            error "figure $name printed [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
+            error "figure $name is '$value': not a finite number"
+        }
+        dict set out $name $value
+    }
+    return $out
+}
+
+# run_measure root script names args -> dict: tclsh ROOT/meas/SCRIPT ARGS, which must exit 0
+# and print each of names once (read_figures).
+proc ::tunella::meas::run_measure {root script names args} {
+    if {[catch {exec tclsh [file join $root meas $script] {*}$args 2>@1} out]} {
+        error "meas/$script: [string trim $out]"
+    }
+    if {[catch {read_figures $out $names} figs]} {
+        error "meas/$script: $figs"
+    }
+    return $figs
+}
