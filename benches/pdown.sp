@@ -1,7 +1,7 @@
 * pdown: supply current with EN low (power-down), seq_wake at transistor level
 *
-* The whole macro with EN held low, the clock running, and seq_wake as the synthesised
-* netlist on the kit's cells (build/seq_wake_gates.spice), so that the always-on logic's
+* The whole macro with EN held low, the clock running, and seq_wake as the routed netlist of
+* the OpenROAD flow on the kit's cells (build/seq_wake_routed.spice), so that the logic's
 * leakage is counted (design review DR-3). First an operating point with EN low; it must
 * converge by itself: meas/opcheck.tcl (the bench's post) fails the run if ngspice fell back to its transient
 * operating point. Then 20 us of transient; ipd_na is the mean supply current over the

@@ -1,7 +1,8 @@
 * supply: active supply current of the whole macro, seq_wake at transistor level
 *
-* Power-up as in benches/macro.spice, zero input, with seq_wake as the synthesised netlist
-* on the kit's cells (build/seq_wake_gates.spice) so that the logic's current is counted
+* Power-up as in benches/macro.spice, zero input, with seq_wake as the routed netlist of the
+* OpenROAD flow on the kit's cells (build/seq_wake_routed.spice: the synthesised cells, the
+* clock tree, port and hold buffers, and fill) so that the logic's current is counted
 * (design review DR-3). idd_ua is the mean supply current over the 20 us that start
 * 10 us after READY rises, the clock running.
 

@@ -1,8 +1,8 @@
 # records.tcl: long records on the model biquad, too long for CI (make model-linearity,
-# make model-spectrum); the results go into docs/model.md by hand, failures too.
+# make model-spectrum); the results go into docs/model.md, failures too.
 #
-#   tclsh model/records.tcl linearity|spectrum [config=signoff/tunella.toml] [out=build/model_records]
-#       [png=docs]
+#   tclsh model/records.tcl linearity|spectrum [config=signoff/tunella.toml]
+#       [out=build/model_records] [png=docs]
 #
 # Both first run the model bench at the typical corner (signoff sim CONFIG model --corner tt):
 # its block simulations give the parameters (read from its command.log), its header gives
@@ -11,7 +11,8 @@
 #              amplitude, so that the pair peaks at it) at 5, 10, 20, 50 and 100 mV peak
 #              differential, each over a 1 ms record (model/tones.sp, meas/hd3.tcl,
 #              meas/im3.tcl), beside the transistors' HD3 at 20 mV (signoff sim CONFIG hd3
-#              --corner tt); a table in OUT/linearity.txt and the plot PNG/model_linearity.png
+#              --corner tt); a table in OUT/linearity/linearity.txt, the plot
+#              PNG/model_linearity.png
 #   spectrum   the model's output noise: gm_va's own .noise, and a 2^16-point spectrum of a
 #              16.4 ms record with seeded noise currents (meas/lib/model.tcl's shaped_noise,
 #              the cell's white density and flicker corner, seeds 1 and 2) at node 1 (three
@@ -19,7 +20,7 @@
 #              meas/spectrum.tcl) beside the transistors' (signoff sim CONFIG noise --corner
 #              tt); the plot PNG/model_spectrum.png
 # The plots are drawn by gnuplot (Debian's gnuplot-nox, which the make targets install).
-# Any failed run or missing figure ends it with a non-zero exit.
+# Any failed run or missing figure ends it with one error line and a non-zero exit.
 
 set root [pwd]
 lappend auto_path [file join $root meas lib]
@@ -28,65 +29,31 @@ source [file join $root meas lib model.tcl]
 source [file join $root meas lib runs.tcl]
 namespace path ::tunella::meas
 
-proc fail {text} {
-    puts stderr "error: records.tcl: [string map {= :} $text]"
-    exit 1
-}
-
 proc spit {path text} {
     set f [open $path w]
     puts -nonewline $f $text
     close $f
 }
 
-if {[llength $argv] < 1 || [lindex $argv 0] ni {linearity spectrum}} {
-    fail "usage: tclsh model/records.tcl linearity|spectrum \[config=FILE\] \[out=DIR\] \[png=DIR\]"
-}
-set mode [lindex $argv 0]
-set defaults {config signoff/tunella.toml out build/model_records png docs}
-if {[catch {parse_args [lrange $argv 1 end] {} $defaults} arg]} {
-    fail $arg
-}
-set config [dict get $arg config]
-set out [file normalize [file join [dict get $arg out] $mode]]
-set png [file normalize [dict get $arg png]]
-file mkdir $out
-
-# signoff sim CONFIG BENCH at tt; returns its folder of runs (build/signoff/NAME.sim.BENCH).
+# signoff sim CONFIG BENCH at tt, its summary printed; returns {folder summary}, the folder
+# of its runs being build/signoff/NAME.sim.BENCH.
 proc signoff_sim {bench} {
     global config root
     puts "== signoff sim $config $bench --corner tt"
     if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} text]} {
         puts $text
-        fail "signoff sim $bench failed"
+        error "signoff sim $bench failed"
     }
     puts $text
     set folder [file join $root build signoff [file rootname [file tail $config]].sim.$bench]
     if {![file isdirectory $folder]} {
-        fail "signoff sim left no folder $folder"
+        error "signoff sim left no folder $folder"
     }
     return [list $folder $text]
 }
 
-# ---- the model's parameters at tt ----------------------------------------------------------
-lassign [signoff_sim model] sim text
-set run [file join $sim spec model tt]
-set names {itail_ua vcm_v n go_ns cin_ff cout_ff fp_mhz in_parthz fnc_hz
-           fc_model_hz fc_transistor_hz fc_error_pct}
-if {[catch {read_figures [Slurp [file join $run command.log]] $names} fig]} {
-    fail "the model bench's log: $fig"
-}
-set header [Slurp [file join $run header.spice]]
-set ::env(SPICE_USERINIT_DIR) [file join $sim spice]
-dict with fig {
-    set params [dict create itail [expr {1e-6 * $itail_ua}] n $n go [expr {1e-9 * $go_ns}] \
-                    cin [expr {1e-15 * $cin_ff}] cout [expr {1e-15 * $cout_ff}] \
-                    sid [expr {(1e-12 * $in_parthz) ** 2}] fnc $fnc_hz fp [expr {1e6 * $fp_mhz}] \
-                    vcmv $vcm_v]
-}
-puts "model at tt: [join [lmap {k v} $fig {set _ "$k $v"}] {, }]"
-
-# Writes model/DECK with the header, the parameters and extra lines into OUT/NAME, runs it.
+# Writes model/DECK with the header, the parameters and extra lines into OUT/NAME, runs it;
+# returns the folder.
 proc run_model {name deck params {extra {}}} {
     global root out header
     set folder [file join $out $name]
@@ -94,56 +61,41 @@ proc run_model {name deck params {extra {}}} {
     set body [concat [flatten_deck [file join $root model $deck] $root] $extra]
     spit [file join $folder $deck] \
         [deck_text "$deck for model/records.tcl: $name" $header "" $params $body]
-    if {[catch {run_ngspice $folder $deck} err]} {
-        fail $err
-    }
+    run_ngspice $folder $deck
     return $folder
 }
 
-proc measure {script names args} {
-    global root
-    if {[catch {run_measure $root $script $names {*}$args} figs]} {
-        fail $figs
-    }
-    return $figs
-}
-
 proc gnuplot {script} {
-    if {[catch {exec gnuplot << $script 2>@1} err]} {
-        fail "gnuplot: $err"
+    if {[catch {exec gnuplot << $script 2>@1} message]} {
+        error "gnuplot: $message"
     }
 }
 
-set trans {inp=inp inn=inn outp=outp outn=outn ready=ready}
-
-if {$mode eq "linearity"} {
-    set rows {}
+proc linearity {params} {
+    global root out png
+    set trans {inp=inp inn=inn outp=outp outn=outn ready=ready}
     set window {window=1e-3 settle=20e-6 dt=20e-9}
+    set table "# amplitude_mv hd3_dbc h1_mv im3_dbc im3_lo_uv im3_hi_uv (model/records.tcl linearity)\n"
     foreach a {5 10 20 50 100} {
         set amp [expr {$a * 1e-3}]
         set one [dict create a1 $amp f1 20e3 a2 0 f2 50e3]
         set two [dict create a1 [expr {$amp / 2}] f1 40e3 a2 [expr {$amp / 2}] f2 50e3]
         set folder [run_model hd3_${a}mv tones.sp [dict merge $params $one]]
-        set h [measure hd3.tcl {hd3_dbc h1_mv h3_uv} raw=[file join $folder tones.raw] {*}$trans {*}$window]
+        set h [run_measure $root hd3.tcl {hd3_dbc h1_mv} raw=[file join $folder tones.raw] \
+                   {*}$trans {*}$window]
         set folder [run_model im3_${a}mv tones.sp [dict merge $params $two]]
-        set m [measure im3.tcl {im3_dbc h1_mv lo_uv hi_uv} raw=[file join $folder tones.raw] {*}$trans \
-                   {*}$window]
-        lappend rows [list $a [dict get $h hd3_dbc] [dict get $h h1_mv] [dict get $m im3_dbc] \
-                          [dict get $m lo_uv] [dict get $m hi_uv]]
+        set m [run_measure $root im3.tcl {im3_dbc lo_uv hi_uv} raw=[file join $folder tones.raw] \
+                   {*}$trans {*}$window]
+        append table [join [list $a [dict get $h hd3_dbc] [dict get $h h1_mv] [dict get $m im3_dbc] \
+                                [dict get $m lo_uv] [dict get $m hi_uv]] " "] \n
         puts "hd3_dbc_${a}mv = [dict get $h hd3_dbc]"
         puts "im3_dbc_${a}mv = [dict get $m im3_dbc]"
-    }
-    set table "# amplitude_mv hd3_dbc h1_mv im3_dbc im3_lo_uv im3_hi_uv (model/records.tcl linearity)\n"
-    foreach row $rows {
-        append table [join $row " "] \n
     }
     set data [file join $out linearity.txt]
     spit $data $table
     # the transistors' HD3 at the hd3 bench's 20 mV, and the row's limit there
     lassign [signoff_sim hd3] hsim htext
-    if {![regexp {hd3_dbc=(\S+)} $htext -> thd3] || ![string is double -strict $thd3]} {
-        fail "the hd3 bench printed no hd3_dbc"
-    }
+    set thd3 [summary_figure $htext hd3_dbc]
     puts "transistor_hd3_dbc_20mv = $thd3"
     set marks [file join $out linearity_marks.txt]
     spit $marks "20 $thd3\n\n\n20 35\n"
@@ -152,6 +104,7 @@ if {$mode eq "linearity"} {
 set output '$image'
 set logscale x
 set xrange \[4:125\]
+set xtics (5, 10, 20, 50, 100)
 set xlabel 'input amplitude (mV peak, differential)'
 set ylabel 'below the fundamental (dBc)'
 set grid
@@ -162,70 +115,69 @@ plot '$data' using 1:2 with linespoints title 'HD3, model', '' using 1:4 with li
      '' index 1 using 1:2 with points pointtype 2 pointsize 2 title 'HD3 row: at least 35 dBc at 20 mV'
 "
     puts "table: $data; plot: $image"
-    exit 0
 }
 
-# ---- spectrum -------------------------------------------------------------------------------
-set dt 0.25e-6
-set steps 66000
-set sid [dict get $params sid]
-set fnc [dict get $params fnc]
-set lines {}
-foreach {src nodes share seed} {itn1 {xbq.n1n xbq.n1p} 0.75 1 itn2 {outn outp} 0.25 2} {
-    set x [shaped_noise 131072 $dt [expr {$share * $sid}] $fnc $seed]
-    set pairs {}
-    for {set k 0} {$k <= $steps} {incr k} {
-        lappend pairs "[format %.9g [expr {$k * $dt}]] [format %.6g [lindex $x $k]]"
-    }
-    lappend lines "$src $nodes pwl("
-    for {set k 0} {$k < [llength $pairs]} {incr k 8} {
-        lappend lines "+ [join [lrange $pairs $k [expr {$k + 7}]] { }]"
-    }
-    lappend lines "+ )"
-}
-set folder [run_model spectrum spectrum.sp $params $lines]
-set tr [measure spectrum.tcl {vn_uvrms dr_db h_1k bin_hz} raw=[file join $folder spectrum.raw] \
-            ac=[file join $folder spectrum_ac.raw] outp=outp outn=outn ready=ready inp=inp inn=inn \
-            points=65536 dt=$dt psd=[file join $out psd.txt]]
-set nz [measure noise.tcl {vn_uvrms dr_db} noise=[file join $folder spectrum_noise.raw] \
-            ac=[file join $folder spectrum_ac.raw] outp=outp outn=outn inp=inp inn=inn]
-
-# the transistors' .noise (the noise bench) at tt
-lassign [signoff_sim noise] nsim ntext
-if {![regexp {dr_db=(\S+)} $ntext -> tdr] || ![regexp {vn_uvrms=(\S+)} $ntext -> tvn]} {
-    fail "the noise bench printed no dr_db and vn_uvrms"
-}
-
-# densities for the plot: the transient's bins averaged over 1/20-decade bands, the model's
-# and the transistors' .noise as swept
+# The onoise_spectrum of a .noise raw file as lines "frequency density".
 proc onoise_table {path} {
     set plot [find_plot [raw_read $path] -vectors onoise_spectrum -complex 0 -scale frequency]
     return [join [lmap f [scale $plot] s [vector $plot onoise_spectrum] {set _ "$f $s"}] \n]
 }
-set f {}
-set p {}
-foreach line [split [string trim [Slurp [file join $out psd.txt]]] \n] {
-    lassign $line x d
-    lappend f $x
-    lappend p [expr {$d * $d}]
-}
-spit [file join $out psd_bands.txt] [join [log_bands $f $p 20] \n]
-spit [file join $out model_noise.txt] [onoise_table [file join $folder spectrum_noise.raw]]
-set tfile [file join $nsim spec noise tt noise_spec.raw]
-set tplot ""
-if {[file exists $tfile]} {
+
+proc spectrum {params} {
+    global root out png
+    # the seeded noise: one PWL current across node 1 (three cells' I1 - I2 / 2 each) and one
+    # across the output (one cell's), at 0.25 us steps over the 16.5 ms record
+    set dt 0.25e-6
+    set steps 66000
+    set lines {}
+    foreach {src nodes share seed} {itn1 {xbq.n1n xbq.n1p} 0.75 1 itn2 {outn outp} 0.25 2} {
+        set x [shaped_noise 131072 $dt [expr {$share * [dict get $params sid]}] [dict get $params fnc] $seed]
+        set pairs {}
+        for {set k 0} {$k <= $steps} {incr k} {
+            lappend pairs "[format %.9g [expr {$k * $dt}]] [format %.6g [lindex $x $k]]"
+        }
+        lappend lines "$src $nodes pwl("
+        for {set k 0} {$k < [llength $pairs]} {incr k 8} {
+            lappend lines "+ [join [lrange $pairs $k [expr {$k + 7}]] { }]"
+        }
+        lappend lines "+ )"
+    }
+    set folder [run_model spectrum spectrum.sp $params $lines]
+    set ac [file join $folder spectrum_ac.raw]
+    set nodes {outp=outp outn=outn inp=inp inn=inn}
+    set tr [run_measure $root spectrum.tcl {vn_uvrms dr_db} raw=[file join $folder spectrum.raw] \
+                ac=$ac {*}$nodes ready=ready points=65536 dt=$dt psd=[file join $out psd.txt]]
+    set nz [run_measure $root noise.tcl {vn_uvrms dr_db} noise=[file join $folder spectrum_noise.raw] \
+                ac=$ac {*}$nodes]
+
+    # the transistors' .noise (the noise bench) at tt
+    lassign [signoff_sim noise] nsim ntext
+    set tdr [summary_figure $ntext dr_db]
+    set tvn [summary_figure $ntext vn_uvrms]
+
+    # densities for the plot: the transient's bins averaged over 1/20-decade bands, the
+    # model's and the transistors' .noise as swept
+    set f {}
+    set p {}
+    foreach line [split [string trim [Slurp [file join $out psd.txt]]] \n] {
+        lassign $line x d
+        lappend f $x
+        lappend p [expr {$d * $d}]
+    }
+    set bands [file join $out psd_bands.txt]
+    spit $bands [join [log_bands $f $p 20] \n]
+    set mdata [file join $out model_noise.txt]
+    spit $mdata [onoise_table [file join $folder spectrum_noise.raw]]
     set tdata [file join $out transistor_noise.txt]
-    spit $tdata [onoise_table $tfile]
-    set tplot ", '$tdata' using 1:(\$2*1e9) with lines title 'transistors, .noise (noise bench)'"
-}
-puts "spectrum_vn_uvrms = [dict get $tr vn_uvrms]"
-puts "spectrum_dr_db = [dict get $tr dr_db]"
-puts "model_noise_vn_uvrms = [dict get $nz vn_uvrms]"
-puts "model_noise_dr_db = [dict get $nz dr_db]"
-puts "transistor_noise_vn_uvrms = $tvn"
-puts "transistor_noise_dr_db = $tdr"
-set image [file join $png model_spectrum.png]
-gnuplot "set terminal pngcairo size 640,400 font ',10'
+    spit $tdata [onoise_table [file join $nsim spec noise tt noise_spec.raw]]
+    puts "spectrum_vn_uvrms = [dict get $tr vn_uvrms]"
+    puts "spectrum_dr_db = [dict get $tr dr_db]"
+    puts "model_noise_vn_uvrms = [dict get $nz vn_uvrms]"
+    puts "model_noise_dr_db = [dict get $nz dr_db]"
+    puts "transistor_noise_vn_uvrms = $tvn"
+    puts "transistor_noise_dr_db = $tdr"
+    set image [file join $png model_spectrum.png]
+    gnuplot "set terminal pngcairo size 640,400 font ',10'
 set output '$image'
 set logscale xy
 set xrange \[1e3:1e6\]
@@ -233,9 +185,42 @@ set xlabel 'frequency (Hz)'
 set ylabel 'output noise, differential (nV/sqrt(Hz))'
 set grid
 set key bottom left
-set title 'Model biquad at tt: 65536-point spectrum of seeded noise against .noise'
-plot '[file join $out psd_bands.txt]' using 1:(\$2*1e9) with points pointtype 7 pointsize 0.5 \
+set title 'Biquad at tt: the model, 65536-point spectrum of seeded noise and .noise'
+plot '$bands' using 1:(\$2*1e9) with points pointtype 7 pointsize 0.5 \
          title 'model, seeded transient (1/20-decade means)', \
-     '[file join $out model_noise.txt]' using 1:(\$2*1e9) with lines linewidth 2 title 'model, .noise'$tplot
+     '$mdata' using 1:(\$2*1e9) with lines linewidth 2 title 'model, .noise', \
+     '$tdata' using 1:(\$2*1e9) with lines dashtype 2 title 'transistors, .noise (noise bench)'
 "
-puts "plot: $image"
+    puts "plot: $image"
+}
+
+if {[catch {
+    if {[llength $argv] < 1 || [lindex $argv 0] ni {linearity spectrum}} {
+        error "the first argument is linearity or spectrum (then config, out or png, as key and value)"
+    }
+    set mode [lindex $argv 0]
+    set arg [parse_args [lrange $argv 1 end] {} {config signoff/tunella.toml out build/model_records png docs}]
+    set config [dict get $arg config]
+    set out [file normalize [file join [dict get $arg out] $mode]]
+    set png [file normalize [dict get $arg png]]
+    file mkdir $out
+
+    # the model's parameters at tt, from the model bench
+    lassign [signoff_sim model] sim text
+    set run [file join $sim spec model tt]
+    set fig [read_figures [Slurp [file join $run command.log]] {itail_ua vcm_v n go_ns cin_ff cout_ff
+        fp_mhz in_parthz fnc_hz fc_model_hz fc_transistor_hz fc_error_pct}]
+    set header [Slurp [file join $run header.spice]]
+    set env(SPICE_USERINIT_DIR) [file join $sim spice]
+    dict with fig {
+        set params [dict create itail [expr {1e-6 * $itail_ua}] n $n go [expr {1e-9 * $go_ns}] \
+                        cin [expr {1e-15 * $cin_ff}] cout [expr {1e-15 * $cout_ff}] \
+                        sid [expr {(1e-12 * $in_parthz) ** 2}] fnc $fnc_hz fp [expr {1e6 * $fp_mhz}] \
+                        vcmv $vcm_v]
+    }
+    puts "model at tt: [join [lmap {k v} $fig {set _ "$k $v"}] {, }]"
+    $mode $params
+} message]} {
+    puts stderr "error: records.tcl: [string map {= :} $message]"
+    exit 1
+}

@@ -219,6 +219,13 @@ test runs-3.2 {run_measure: a script's figures, or its error} -body {
          [error_of {run_measure $::root itail.tcl {nosuch} raw=[case model_core.raw] tail=i(vt1) vcm=vcm vtail=tail1}]
 } -result {{itail_ua 0.28} 1 {meas/itail.tcl: no figure nosuch in the output}}
 
+test runs-4.1 {summary_figure: a figure of signoff sim's summary line} -body {
+    set t "hd3 tt: hd3_dbc=48.017, h1_mv=19.955, h3_uv=79.291, vin_mv=20\nrow hd3, met on the schematic"
+    list [summary_figure $t hd3_dbc] [summary_figure $t vin_mv] [error_of {summary_figure $t h3}] \
+         [summary_figure "model tt: fc_model_hz=1.0006e+05, q=0.7" fc_model_hz] \
+         [error_of {summary_figure "noise tt: dr_db=none, vn_uvrms=87.8" dr_db}]
+} -result {48.017 20 {signoff sim printed no figure h3} 1.0006e+05 {signoff sim printed no figure dr_db}}
+
 test runs-3.1 {read_figures: each name once, as a finite number} -body {
     set text "note: READY at 5 us\nfc_hz = 99222.4\nq = 0.7065\nfc_hz_x = 1\n"
     list [read_figures $text {fc_hz q}] [error_of {read_figures $text {h0}}] \

@@ -11,8 +11,8 @@ set yrange [94:106]
 set xlabel 'temperature (C)'
 set ylabel 'corner frequency (kHz)'
 set grid
-set key top left
+set key at graph 0.98, graph 0.86 right
 set title sprintf('Corner frequency against temperature, tt, 1.2 V (transistors): %s ppm/C', tc)
-plot data u 1:($2/1e3) w lp lw 2 pt 7 ps 1.3 lc rgb '#1f77b4' t 'fc, tempco bench (corner deck at 0, 27, 70 C)', \
+plot data u 1:($2/1e3) w lp lw 2 pt 7 ps 1.3 lc rgb '#1f77b4' t 'fc, the corner deck at 0, 27, 70 C', \
      data u 1:($2/1e3):(sprintf('%.2f', $2/1e3)) w labels offset 0,1.2 notitle, \
      95 w l dt 2 lc rgb 'gray40' t 'typical limits 95 to 105 kHz', 105 w l dt 2 lc rgb 'gray40' notitle

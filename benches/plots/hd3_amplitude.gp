@@ -10,6 +10,7 @@ set terminal pngcairo size 640,400 font ',10'
 set output output
 set logscale x
 set xrange [4:120]
+set xtics (5, 10, 20, 50, 100)
 set xlabel 'input amplitude (mV peak, differential), 20 kHz'
 set ylabel 'HD3 (dBc)'
 set grid

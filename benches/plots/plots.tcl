@@ -28,8 +28,9 @@
 #             averaged over each clock period (meas/table.tcl): wakeup.png
 #   hd3       the model's HD3 against input amplitude from LINEARITY, the table that
 #             `make model-linearity` (model/records.tcl) writes: hd3_amplitude.png
-# reuse=1 takes the model bench's figures from OUT/model/CORNER, and the noise and wake-up
-# benches' records and logs from OUT/noise and OUT/wakeup, when a previous run left them there
+# reuse=1 takes the model bench's figures from OUT/model/CORNER, the noise and wake-up
+# benches' records and logs from OUT/noise and OUT/wakeup, and the three fc from
+# OUT/tempco/figures.log, when a previous run left them there
 # (to redraw); by default every run is redone. A failed run, a missing input or
 # figure, or a gnuplot error ends it with a non-zero exit and the reason.
 
@@ -256,7 +257,12 @@ if {"response" in $only} {
 if {"tempco" in $only} {
     set names {fc_0c_hz fc_27c_hz fc_70c_hz tc_ppm_per_c}
     set log [file join $runs spec tempco tt command.log]
-    if {[file readable $log] && ![catch {read_figures [Slurp $log] $names}]} {
+    set kept [file join $out tempco figures.log]
+    if {$reuse && [file readable $kept]} {
+        puts "== tempco: reusing $kept"
+        set fig [figures_of $kept $names]
+        regexp -line {^# source: (.*)$} [Slurp $kept] -> source
+    } elseif {[file readable $log] && ![catch {read_figures [Slurp $log] $names}]} {
         set source "signoff run, [file normalize $log]"
         set fig [figures_of $log $names]
     } else {
@@ -266,12 +272,18 @@ if {"tempco" in $only} {
         puts "== no tempco figures in $runs: the corner bench at tt, 0, 27 and 70 C"
         set sim [signoff_sim corner tt [list --at temp=0,27,70]]
         set fcs {}
-        foreach t {0 27 70} {
-            set post [glob -nocomplain -directory [file dirname $sim] -- "tt*temp*$t*/post.log"]
-            if {[llength $post] != 1} {
-                fail "the corner sweep left [llength $post] post.log at $t C under [file dirname $sim]"
+        # the sweep's runs are the folders tt_temp_0.0, tt_temp_27.0, tt_temp_70.0
+        set found {}
+        foreach dir [glob -nocomplain -types d -directory [file dirname $sim] -tails tt_temp_*] {
+            if {[regexp {^tt_temp_(-?[0-9.]+)$} $dir -> value]} {
+                dict set found [expr {round($value)}] [file join [file dirname $sim] $dir post.log]
             }
-            set fc [dict get [figures_of [lindex $post 0] fc_hz] fc_hz]
+        }
+        foreach t {0 27 70} {
+            if {![dict exists $found $t]} {
+                fail "the corner sweep left no run at $t C under [file dirname $sim]"
+            }
+            set fc [dict get [figures_of [dict get $found $t] fc_hz] fc_hz]
             dict set fig fc_${t}c_hz $fc
             lappend fcs $fc
         }
@@ -279,6 +291,7 @@ if {"tempco" in $only} {
         set source "signoff sim $config corner --corner tt --at temp=0,27,70"
     }
     file mkdir [file join $out tempco]
+    spit $kept "# source: $source\n[join [lmap name $names {string cat $name " = " [dict get $fig $name]}] \n]\n"
     set rows "# temp_c fc_hz (the tempco bench at tt: $source)\n"
     foreach t {0 27 70} {
         append rows "$t [dict get $fig fc_${t}c_hz]\n"

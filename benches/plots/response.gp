@@ -8,15 +8,15 @@
 set terminal pngcairo size 640,400 font ',10'
 set output output
 set logscale x
-set xrange [5e3:1e6]
-set yrange [-40:3]
-set format x '%.0s%c'
+set xrange [10e3:400e3]
+set yrange [-16:1]
+set xtics ('10k' 10e3, '20k' 20e3, '50k' 50e3, '100k' 100e3, '200k' 200e3, '400k' 400e3)
 set xlabel 'frequency (Hz)'
 set ylabel 'differential gain (dB)'
 set grid
-set key bottom left
+set key bottom left Left reverse
 set title 'Magnitude response: model biquad (.ac, lines), transistors (tones, points)'
-plot ac_tt u 1:2 w l lw 2 lc rgb '#1f77b4' t sprintf('tt: model fc %s kHz, transistors %s kHz', fc_tt, fct_tt), \
+plot ac_tt u 1:2 w l lw 2 lc rgb '#1f77b4' t sprintf('tt: fc %s kHz model (.ac), %s kHz transistors (tones)', fc_tt, fct_tt), \
      tones_tt u 1:2 w p pt 7 ps 1.2 lc rgb '#1f77b4' notitle, \
      ac_slow_cold u 1:2 w l lw 2 lc rgb '#2ca02c' t sprintf('slow\_cold: %s / %s kHz', fc_slow_cold, fct_slow_cold), \
      tones_slow_cold u 1:2 w p pt 5 ps 1.2 lc rgb '#2ca02c' notitle, \

@@ -7,6 +7,7 @@
 #   run_ngspice    one ngspice run of a deck in its folder, its log checked
 #   read_figures   the figures "name = number" that a measurement script printed
 #   run_measure    a script of meas/ run on a record, its figures read
+#   summary_figure a figure of the summary line that `signoff sim` prints
 
 namespace eval ::tunella::meas {}
 
@@ -127,4 +128,14 @@ proc ::tunella::meas::run_measure {root script names args} {
         error "meas/$script: $figs"
     }
     return $figs
+}
+
+# summary_figure text name -> the number NAME=NUMBER in the summary that `signoff sim`
+# prints for a run ("bench corner: a=1, b=2.5e-3, ..."), which must be there.
+proc ::tunella::meas::summary_figure {text name} {
+    if {![regexp "(?:^|\[ ,:\])$name=(\[-+0-9.eE\]+)(?:,|\\s|$)" $text -> value]
+        || ![string is double -strict $value]} {
+        error "signoff sim printed no figure $name"
+    }
+    return $value
 }

@@ -29,61 +29,38 @@ Blocks: `cells/` (xschem leaf cells: `core`, which wires `ref_scbeta` and `bias_
 one drawn cell, and `gm_cell`), `layout/` (the core drawn by one Magic Tcl script with the
 kit's device generators, and its extraction), `spice/` (biquad and the top level tunella,
 hand-written SPICE), `rtl/seq_wake.sv` (the wake-up sequencer), `flow/` (its synthesis onto
-sg13g2_stdcell and the netlist's SPICE), `benches/` (ngspice decks and the tempco command),
-`meas/` (the measurements in Tcl), `tests/` (tcltest, its generated cases and the planted
-faults), `signoff/` (the sign-off configurations, the locked limits and the open items),
-`docs/` (review table, design failures, the layout's picture). The plan is architecture.md
-and the statement of work is specification.md, beside the project.
+sg13g2_stdcell, the stock OpenROAD flow and the netlists' SPICE), `model/` (the Verilog-A
+transconductor, the model biquad and its long records), `benches/` (ngspice decks and the
+command benches: tempco, model, seq_reset, seq_bench; the plots' decks), `meas/` (the
+measurements in Tcl), `tests/` (tcltest, its generated cases and the planted faults),
+`signoff/` (the sign-off configurations, the locked limits and the open items), `docs/`
+(datasheet, model records, review table, design failures, pictures). The plan is
+architecture.md and the statement of work is specification.md, beside the project.
 
 ## Results
 
-From the whole CI run of commit 94dbeab on 2026-12-25: `bash .ci/run` in a fresh clone with an
-empty HOME, which ran `make test` (tcltest 131 of 131 passed; `signoff run
-signoff/tunella.toml`: SIGNOFF OPEN, every failed item on signoff/pending). Everything is
-simulated from the schematics (xschem netlists and hand-written SPICE); no layout is
-extracted yet. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
-fast_hot (ff, 1.32 V, 70 C, bcs passives).
-
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| corner frequency, typical | 95 to 105 kHz | 99.64 kHz | | | met |
-| corner frequency, every corner | 88 to 112 kHz | 99.64 kHz | 95.17 kHz | 103.84 kHz | met (schematic; the extracted core is open) |
-| corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 96.50 to 102.09 kHz | | | met |
-| HD3, 20 mV pk at 20 kHz | >= 35 dBc | 47.99 dBc | 46.34 dBc | 50.33 dBc | met |
-| dynamic range, 1 to 200 kHz (.noise, reference's own noise excluded) | >= 38 dB | 44.14 dB (87.8 uV rms) | 44.84 dB (80.9 uV) | 43.21 dB (97.6 uV) | met |
-| wake-up | <= 60 us | 33.38 us | 33.38 us | 32.88 us | met (READY sets it; tails within 1 % at 10.4 / 12.4 / 7.9 us) |
-| power-down current | <= 200 nA | 6.2 nA | 0.46 nA | 184.3 nA | met (the gate-level sequencer leaks most of it) |
-| active supply current | <= 10 uA | 4.56 uA | | | met |
-| CMFB phase margin, least loop | >= 45 deg | 60.2 deg | 62.1 deg | 57.4 deg | met |
-| reference start-up, slow ramp / fast enable | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | met |
-| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 28.0 ppm/C (99.57 / 99.64 / 99.76 kHz) | | | met |
-| clock spur, zero input (stretch) | >= 55 dBc | 209 dBc | 196 dBc | 199 dBc | met (identical halves: numerical noise) |
-| clock spur, 5 mismatch samples (project row, stretch) | >= 55 dBc | 140.7 dBc worst | | | met |
-| model agreement; sequencer reset test, bench, flow, slack | | | | | open: their benches come later (signoff/pending) |
-
-Other figures of the same run: tail-current ripple at the clock 0.038 % peak to peak (tt)
-and 0.11 % at twice the clock; M2's current over Cs f dV 1.026 (tt); tail current at the
-noise bench's operating point 0.280 uA (tt); Q of the fitted response 0.713 (tt).
-
-Bench times in that run (8 runs at once on 8 cores, one thread each): corner 154 s
-(mean of 23 runs), hd3 161 s, wakeup 159 s, spur 217 s (2 ns steps), noise 65 s,
-stability 68 s, pdown 47 s, startup 211 s, supply 683 s (the sequencer as 35 kit cells of
-transistors), tempco 516 s (three corner runs in a row). CI wall time: 1264 s.
+@RESULTS@
 
 ## Use
 
 Two commands, from a fresh clone:
 
     make          # the main job: netlists, the drawn core and its extraction, the
-                  # sequencer's views, then the whole macro at the typical corner (corner,
-                  # hd3, noise, supply) with its figures
+                  # sequencer's views and its routed netlist (OpenROAD), the Verilog-A model,
+                  # then the whole macro at the typical corner (corner, hd3, noise, supply)
     make test     # tcltest, then signoff run on each configuration in signoff/ (core.toml
                   # and tunella.toml, side by side), then the open items (signoff/pending)
 
+Longer records, not in CI, with their results in docs/model.md and the datasheet:
+`make model-linearity` and `make model-spectrum` (on the model), `make plots` (the
+datasheet's curves, about half an hour), `make layout-png` and `make flow-png` (layout
+pictures).
+
 Both install the Debian packages they call (make, tcl) when missing and check for the
 rest. The project needs, on the path: ngspice 45 with its XSPICE code models and the
-Icarus bridge ivlng, Icarus Verilog, Yosys, xschem, Magic, and `signoff`, the project's
-sign-off tool; and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`. `bash .ci/run` is what CI
+Icarus bridge ivlng, Icarus Verilog, Yosys, xschem, Magic, OpenVAF, OpenROAD and KLayout,
+and `signoff`, the project's sign-off tool; the stock OpenROAD flow (ORFS) at `$FLOW_HOME`;
+and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`. `make plots` installs gnuplot-nox. `bash .ci/run` is what CI
 runs: it installs the packages and calls `make test`.
 
 `signoff run` judges the design against the locked limits (signoff/tunella.limits.toml for

@@ -109,6 +109,42 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   1e-15 did not help. Fix: a 0.3/0.5 NMOS clamp from VDDA to VSS, gated by enb (on while EN is
   low, off whenever the header is on): the operating point converged by itself, 0.024 nA at
   slow_cold and 13.47 nA at fast_hot (12.65 nA before), by hand from that CI run's pdown decks.
+- **The stock power grid failed at 30 % utilisation (PDN-0185)** in the OpenROAD flow. Cause:
+  the platform's TopMetal1/2 straps, 13.6 um in and 40 um apart, need a core of 53.6 um each
+  way; 30 % gave 48 um. Fix: CORE_UTILIZATION = 20 (59 um core, 94.33 um die).
+- **`make drc` after `make finish` reran the whole flow.** Cause: with SYNTH_NETLIST_FILES the
+  synthesis preamble exits before writing 1_1_yosys_canonicalize.rtlil, so each new make finds
+  it missing. Fix: one make, `make finish drc` (about 1 min 40 s instead of 3 min 18 s).
+- **check_setup stopped the flow's timing: two input ports without set_input_delay** (en and
+  bias_ok had only a set_max_delay). Fix: set_input_delay 0 beside the 10 ns
+  -ignore_clock_latency bound and set_false_path -hold.
+- **The flow's KLayout deck reported 15 markers on a clean block**: all are chip-level density
+  and coverage rules. Fix: counted apart as density_markers, outside violations.
+- **The supply deck on the routed netlist ran past signoff's 30 min at tt** (9 more driven
+  cells: clock tree, port buffers, a hold delay cell; about 25 % more deck time). Fix:
+  minutes = 45 for that bench; 32 min 47 s alone gave 5.02 uA.
+- **With EN and BIAS_OK both high from power-up no reset is ever applied to seq_wake**: on the
+  gate netlist the outputs stay unknown until BIAS_OK first falls (the RTL's `if (run)` hides
+  it by taking an unknown run as 0). In the macro seq_wake is powered with VDDA only once EN
+  is up and BIAS_OK starts low with the core (the wakeup bench's RST_INT is high from
+  power-up, powerup_glitches 0), so the reset is applied; the reset test judges that scenario
+  from BIAS_OK's first fall and prints when the outputs became known.
+- **Icarus traps in the reset test**: the kit's Verilog models fail with -gspecify ("sorry:
+  ifnone with an edge-sensitive path"), so they run without it; `until` is a SystemVerilog
+  keyword; a `case` on a string fails in vvp ("%cmp/u operand width mismatch"), `if`/`else`
+  works. `sta::max_fanout_violation_count` crashes a bare OpenROAD session (signal 11);
+  `report_check_types -violators` serves.
+
+## Model
+
+- **The model's fc came out 0.61 to 0.66 % low at every corner, Q 0.706 against 0.713.**
+  Cause: the cells' gm lags 0.29 to 0.32 deg at 100 kHz (inner nodes), which raises Q; the
+  tail current was ruled out (the macro's matches the core-alone figure to 0.004 %). Fix: fp,
+  one pole of excess phase in gm_va, from the same AC point: 0.185 / 0.200 / 0.198 % (model
+  bench by hand at tt / slow_cold / fast_hot).
+- **The first linearity record stopped after its ten runs**: the transistors' figure was read
+  from signoff sim's summary and the pattern took the trailing comma of "hd3_dbc=48.017," into
+  the number. Fix: summary_figure (meas/lib/runs.tcl), with a test.
 
 ## Benches and simulation
 
@@ -212,6 +248,27 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   start and the (correct) window rule failed them. Fix: READY at 0.8 us.
 - One wake-up case settled 3 % of a band from a clock-period edge. Fix: another time
   constant, with a wide margin.
+
+- **Schematic pictures lost their comment texts**: without X, xschem's SVG export fits the
+  view to wires and symbols only. Fix: `xschem print svg FILE W H x1 y1 x2 y2` with the area
+  taken from the file's wires, symbols and texts. ImageMagick's own SVG renderer then left
+  most of the drawing out (xschem's per-layer CSS classes) and could not read the font. Fix:
+  each class written into the elements as an inline style, the light colour scheme, and
+  `-font DejaVu-Sans`.
+- **A command bench printed stray figures**: signoff reads every `name=value` line of a
+  command's output as a figure. Fix: seq_bench's check lines carry no '='.
+- **seq_bench failed a correct run at the end of an episode**: READY's isolation follows EN
+  at once, so a "READY stays high until the episode ends" window that reached the end saw
+  READY fall. Fix: the window stops 100 ns short of the end.
+- **Under the seq_short_count fault the event checks said "no event"** although the events
+  were in the record: they first required READY to have risen correctly. Fix: events are
+  found from EN, BIAS_OK and CLK alone, and each passes only if its own release and the next
+  one check clean.
+- **Two runs of one bench emptied each other's folder**: `signoff sim` writes into
+  build/signoff/NAME.sim.BENCH, shared by every run of that bench under a configuration of
+  the same file name. Fix: the plots' driver passes its own `--out` for each run.
+- **A driver killed mid-run left an empty log**: Tcl's stdout to a file is fully buffered.
+  Fix: `fconfigure stdout -buffering line`.
 
 ## Layout and extraction (core)
 

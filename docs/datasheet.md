@@ -1,0 +1,115 @@
+# Tunella: power-gated gm-C channel-select low-pass, IHP SG13G2
+
+Tunella is a fully differential, second-order Butterworth low-pass of 100 kHz for the
+baseband of a duty-cycled narrowband receiver, as a hard macro on IHP SG13G2 (sg13_lv
+devices, MIM capacitors), from one 1.08 to 1.32 V supply. Its corner needs no trim: a
+switched-capacitor beta-multiplier clocked at 2 MHz makes a PTAT current n UT ln K Cs f, and
+one alpha-th of it biases each subthreshold PMOS pair (gm = I_tail / (2 n UT)), so UT and n
+cancel:
+
+    fc = Cs f ln K / (4 pi alpha C),   K = 24, alpha = 2, C = 6 pF per side
+
+A header switches the analog domain off when EN is low; a sequencer holds the integrators
+in reset and raises READY once the bias has settled, and drops READY whenever the clock
+stops or the reference is lost.
+
+Every figure below names the run that made it. @RUN@
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | | 1.08 to 1.32 V; the always-on gates and, through the header, VDDA |
+| VSS | ground | | |
+| CK1, CK2 | input | VDD | two-phase non-overlapping clock, 2 MHz (about 20 ns of non-overlap; CK1 also clocks the sequencer, through an AND with EN) |
+| EN | input | VDD | 1: on; 0: power-down (header off, VDDA clamped to VSS, READY low) |
+| INP, INN | input | VDDA | differential input, common mode at VCM; 20 mV peak differential for the HD3 row |
+| OUTP, OUTN | output | VDDA | differential output, common mode held at VCM; each side is designed for 0.1 pF (see fc against load) |
+| VCM | output | VDDA | the common-mode voltage (about 0.5 V), for the driving stage |
+| READY | output | VDD | 1: the filter is settled and usable; low whenever EN is low (isolated by an AND with EN) |
+
+## Operating conditions
+
+| | min | typ | max |
+|---|---|---|---|
+| supply VDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | 0 C | 27 C | 70 C |
+| clock | | 2 MHz | |
+| load per output | | 0.1 pF | 1 pF (fc -11 %, see the curve) |
+
+The corners of sign-off: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
+fast_hot (ff, 1.32 V, 70 C, bcs passives).
+
+## Modes
+
+- **Power-down (EN low).** The header PMOS is off and a clamp holds VDDA at VSS; the core,
+  the filter and the sequencer are unpowered. Only the EN buffer, the header's driver, the
+  sequencer's clock AND and READY's isolation AND stay on VDD. READY is low.
+- **Wake-up (EN rises).** VDDA comes up through the header; the start-up branch kicks the
+  reference; BIAS_OK rises once the loop current is up and the clock is seen; the sequencer
+  (a two-flop synchroniser, then a cycle counter) releases the integrators 48 clock cycles
+  after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 64. Wake-up time (tails within 1 %, output common mode
+  within 10 mV, READY high) is in the table.
+- **Loss of clock or bias (EN high).** The clock-loss detector (Y) and the loop-current
+  detector (X) pull BIAS_OK low; the sequencer returns to reset at once (RST_INT high, READY
+  low) and counts again from the start once both are back.
+
+## Results
+
+@TABLE@
+
+## Curves
+
+Magnitude response at the three corners (the Verilog-A model's .ac as lines, the
+transistors' tone gains as points):
+
+![magnitude response](response.png)
+
+fc against temperature at tt, and against the output load (model):
+
+![fc against temperature](fc_temperature.png) ![fc against load](fc_load.png)
+
+Output noise spectrum at tt, and HD3 against input amplitude (model, 1 ms records):
+
+![output noise](noise.png) ![HD3 against amplitude](hd3_amplitude.png)
+
+Wake-up at tt (EN, the tail currents, the output common mode, RST_INT, READY):
+
+![wake-up](wakeup.png)
+
+The drawn core (reference and bias distribution) and the sequencer through the OpenROAD
+flow:
+
+![core layout](core_layout.png) ![seq_wake routed](seq_wake_layout.png)
+
+Schematics: [core](core.png), [ref_scbeta](ref_scbeta.png), [bias_dist](bias_dist.png),
+[gm_cell](gm_cell.png).
+
+@CURVES_NOTE@
+
+## Area
+
+| part | area | how it is known |
+|---|---|---|
+| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (@RUNNAME@) |
+| biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
+| header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
+| seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |
+| always-on gates (EN buffer, header inverter, clock AND, READY AND) | 31 um2 | the kit's Liberty areas (7.26 + 5.44 + 2 x 9.07 um2) |
+| **macro** | **about 65 700 um2 (0.066 mm2)** | sum; the plan's target was 0.06 mm2 |
+
+The rule of the estimates: the drawn core takes 2.05 times its gate (W x L) and MIM plate
+area (38 920 um2 against 2 856 um2 of gates and 16 086 um2 of MIM in its schematic), and the
+same ratio is applied to the blocks not yet drawn. No top-level layout is drawn: the area of
+routing between the blocks is not counted.
+
+## Model
+
+model/gm_va.va is the transconductor in Verilog-A (I_out = I_tail tanh(V_d / (2 n U_T)),
+one pole of excess phase, output conductance, input and output capacitance, the CMFB as a
+common-mode hold, white and flicker current noise), built by OpenVAF (`make model`);
+model/biquad_model.spice is the biquad with four of them and the same MIM capacitors. The
+`model` bench takes its parameters from block simulations at the corner it runs at (the
+core for I_tail, one gm_cell for n, go and the capacitances) and compares its fc with the
+transistors'. Long records on the model (`make model-linearity`, `make model-spectrum`)
+are in [model.md](model.md).
