@@ -39,7 +39,57 @@ architecture.md and the statement of work is specification.md, beside the projec
 
 ## Results
 
-@RESULTS@
+From the whole CI run of commit e1c8ba8 on 2026-12-25: `bash .ci/run` in a fresh clone with an
+empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (the time-out of 45 min came in the next commit, 979f4ff, and is not yet run in CI); the run's last part, the faults, was still going when these figures were read). Every bench
+simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
+filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
+netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, wcs passives), fast_hot (ff, 1.32 V, 70 C, bcs passives). The
+margin is the least distance to the limit over the corners shown.
+
+| row | limit | tt | slow_cold | fast_hot | margin | status |
+|---|---|---|---|---|---|---|
+| corner frequency, typical | 95 to 105 kHz | 99.87 kHz |  |  | 4.87 kHz | met |
+| corner frequency, every corner (extracted core) | 88 to 112 kHz | 99.87 kHz | 96.60 kHz | 103.51 kHz | 8.49 kHz | met |
+| corner frequency, mismatch, mean +- 3 sigma of 20 samples (their fc's mean and standard deviation) | 88 to 112 kHz | 97.52 to 101.93 kHz |  |  | 9.52 kHz | met |
+| HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.02 | 46.48 | 50.30 | 11.48 | met |
+| dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
+| wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
+| power-down current (routed seq_wake) | <= 200 nA | 0.454 | 0.0221 | 13.5 | 187 | met |
+| active supply current | <= 10 uA | not run to its end | | | | open: the deck hit the 30 min time-out; by hand (signoff sim, 60 min limit) 5.02 uA at tt |
+| CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
+| model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.345 | 1.360 | 1.449 | 3.551 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.295 | 1.311 | 1.291 | 3.689 | met |
+| clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
+| power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.3 |  |  | 71.7 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 213.9 dBc | 199.5 dBc | 202.0 dBc | 144.5 dB | met (identical halves: numerical noise) |
+| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 116.0 dBc |  |  | 61.0 dB | met |
+| sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
+| sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
+| sequencer through OpenROAD, violations | 0 | 0 |  |  |  | met |
+| sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | 0.1394 |  |  |  | met |
+
+Other figures of the same run: tail-current ripple at the clock 0.041 % peak to peak
+(tt); VCM at the noise bench's operating point 0.459 / 0.511 / 0.415 V (tt / slow_cold /
+fast_hot; gm_cell's bound 0.55 V at ss 0 C, RV-5); RST_INT high 0.0081 us after EN (tt);
+the integrators' release step 2.47e-08 mV differential and 0.0142 mV common mode with
+identical halves (tt), 0.0191 to 0.16 mV differential and 0.0118 to 0.0175 mV common mode over
+the spur bench's mismatch samples (RV-6); the model's fc 100057 / 96789 / 103715 Hz against
+the transistors' 99872 / 96596 / 103510 Hz. The drawn core: DRC 0 errors, LVS match,
+38 920 um2 (core.toml). core.toml's faults, layout_k_open and startup_branch_open, were
+caught in that run; tunella.toml's (ref_well_to_vdd, cmfb_polarity, seq_short_count) were
+still running when these figures were read. In this session's own fault run (signoff run
+--only faults on 1626eb2 with the Schmitt change) ref_well_to_vdd read 85.6 kHz at tt and
+cmfb_polarity -180 deg, both caught; seq_short_count gave 7 failures of seq_bench in a
+patched copy by hand.
+
+Bench times in that run (wall, with up to 11 runs at once on 8 cores, one thread each, and other simulations of the project on the machine beside it):
+corner 454 to 810 s, hd3 513 to 711 s, wakeup 519 to 584 s, spur 526 to 713 s, noise 290 to 335 s,
+stability 309 to 351 s, pdown 131 to 168 s, startup 422 to 460 s, supply cut at 30 min,
+clockstop 346 to 384 s, tempco 352 s, model 287 to 296 s, seq_flow 140 s. CI wall time: not yet known (the run was still going at 16:55, 73 min after its start), over the
+plan's 30 minutes (signoff/pending, ci-time).
 
 ## Use
 

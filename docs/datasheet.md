@@ -13,7 +13,8 @@ A header switches the analog domain off when EN is low; a sequencer holds the in
 in reset and raises READY once the bias has settled, and drops READY whenever the clock
 stops or the reference is lost.
 
-Every figure below names the run that made it. @RUN@
+Every figure below names the run that made it. The results table is from the CI run of commit
+e1c8ba8 (README, Results, where the run and its one open item are described).
 
 ## Pins
 
@@ -56,7 +57,32 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
 ## Results
 
-@TABLE@
+Extracted core; seq_wake's routed netlist in pdown and supply; margin = least distance to the
+limit over the corners shown.
+
+| row | limit | tt | slow_cold | fast_hot | margin | status |
+|---|---|---|---|---|---|---|
+| corner frequency, typical | 95 to 105 kHz | 99.87 kHz |  |  | 4.87 kHz | met |
+| corner frequency, every corner (extracted core) | 88 to 112 kHz | 99.87 kHz | 96.60 kHz | 103.51 kHz | 8.49 kHz | met |
+| corner frequency, mismatch, mean +- 3 sigma of 20 samples (their fc's mean and standard deviation) | 88 to 112 kHz | 97.52 to 101.93 kHz |  |  | 9.52 kHz | met |
+| HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.02 | 46.48 | 50.30 | 11.48 | met |
+| dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
+| wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
+| power-down current (routed seq_wake) | <= 200 nA | 0.454 | 0.0221 | 13.5 | 187 | met |
+| active supply current | <= 10 uA | not run to its end | | | | open: the deck hit the 30 min time-out; by hand (signoff sim, 60 min limit) 5.02 uA at tt |
+| CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
+| model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.345 | 1.360 | 1.449 | 3.551 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.295 | 1.311 | 1.291 | 3.689 | met |
+| clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
+| power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.3 |  |  | 71.7 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 213.9 dBc | 199.5 dBc | 202.0 dBc | 144.5 dB | met (identical halves: numerical noise) |
+| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 116.0 dBc |  |  | 61.0 dB | met |
+| sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
+| sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
+| sequencer through OpenROAD, violations | 0 | 0 |  |  |  | met |
+| sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | 0.1394 |  |  |  | met |
 
 ## Curves
 
@@ -85,13 +111,24 @@ flow:
 Schematics: [core](core.png), [ref_scbeta](ref_scbeta.png), [bias_dist](bias_dist.png),
 [gm_cell](gm_cell.png).
 
-@CURVES_NOTE@
+The runs behind the curves (`make plots`, benches/plots/plots.tcl; each gnuplot script names
+its run): the response from the model bench at each corner (its transistor tone gains as
+points: fc 99.87 / 96.60 / 103.51 kHz against the model's 100.09 / 96.77 / 103.73 kHz); fc
+against temperature from the corner deck at 0, 27 and 70 C (99.680 / 99.872 / 100.227 kHz,
+78.3 ppm/C); fc against load on the model at tt (101.24 kHz at 0 pF, 100.09 at 0.1 pF, 90.23 at
+1 pF: -10.9 %, design review DR-2); the noise bench at tt (87.745 uV rms, DR 44.139 dB) with
+the model's .noise beside it; the wakeup deck at tt (tails within 1 % at 9.37 us, output
+common mode within 10 mV at 12.37 us, READY at 33.40 us); HD3 against amplitude from the
+model's 1 ms records (`make model-linearity`: 70.6 / 58.6 / 46.5 / 30.8 / 20.5 dBc at 5 / 10 /
+20 / 50 / 100 mV peak) with the transistors' 48.02 dBc at 20 mV. These were run one or two at
+a time in this session, each through `signoff sim`; one whole `make plots` has not been run
+from start to end.
 
 ## Area
 
 | part | area | how it is known |
 |---|---|---|
-| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (@RUNNAME@) |
+| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of e1c8ba8) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
 | seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |
