@@ -7,6 +7,9 @@
 #   make layout   the drawn core (layout/core.tcl in Magic) into build/core.gds
 #   make seq      the sequencer's views (Icarus, Yosys netlist, its SPICE)
 #   make flow     the sequencer through the OpenROAD flow, and its routed netlist's SPICE
+#   make model    the Verilog-A transconductor (OpenVAF) into build/gm_va.osdi
+#   make model-linearity, make model-spectrum   the model's long records (docs/model.md)
+#   make plots    the datasheet's curves into docs/ (about half an hour)
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -164,9 +164,9 @@ CMG >= 0.17 V (ff 70 C); 20 um2: 12% of the
 flicker at 1 kHz, sigma(VT) 0.9 mV} -390 410 0 0 0.28 0.28 {}
 T {CFP, CFN 10 x 10 um MIM (150 fF),
 OUTP and OUTN to CMG: CM Miller
-feedback: CM loop PM about 60 deg
-or more for one cell or three on a
-node; differential: 150 fF per side
+feedback: CM loop PM 57 deg or more
+for three cells on a node, 79 for
+one (stability, CI run of e1c8ba8); differential: 150 fF per side
 to ground (counts in C); bottom
 plate (MINUS) on the output} 245 15 0 0 0.28 0.28 {}
 T {MC1, MC2 4/2: CM sense of OUTP,
