@@ -40,7 +40,7 @@ architecture.md and the statement of work is specification.md, beside the projec
 ## Results
 
 From the whole CI run of commit e1c8ba8 on 2026-12-25: `bash .ci/run` in a fresh clone with an
-empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (the time-out of 45 min came in the next commit, 979f4ff, and is not yet run in CI); the run's last part, the faults, was still going when these figures were read). Every bench
+empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (a time-out of 60 min came after it and is not yet run in CI); the run's last part, the faults, was still going when these figures were read). Every bench
 simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
 filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
 netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),

@@ -122,7 +122,8 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   and coverage rules. Fix: counted apart as density_markers, outside violations.
 - **The supply deck on the routed netlist ran past signoff's 30 min at tt** (9 more driven
   cells: clock tree, port buffers, a hold delay cell; about 25 % more deck time). Fix:
-  minutes = 45 for that bench; 32 min 47 s alone gave 5.02 uA.
+  minutes = 60 for that bench (it was cut at 30 min in the CI run of e1c8ba8); 32 min 47 s
+  with other runs on the machine gave 5.02 uA.
 - **With EN and BIAS_OK both high from power-up no reset is ever applied to seq_wake**: on the
   gate netlist the outputs stay unknown until BIAS_OK first falls (the RTL's `if (run)` hides
   it by taking an unknown run as 0). In the macro seq_wake is powered with VDDA only once EN
