@@ -79,10 +79,9 @@ identical halves (tt), 0.0191 to 0.16 mV differential and 0.0118 to 0.0175 mV co
 the spur bench's mismatch samples (RV-6); the model's fc 100057 / 96789 / 103715 Hz against
 the transistors' 99872 / 96596 / 103510 Hz. The drawn core: DRC 0 errors, LVS match,
 38 920 um2 (core.toml). core.toml's faults, layout_k_open and startup_branch_open, were
-caught in that run, and of tunella.toml's, ref_well_to_vdd (fc 85.60 kHz at tt) and
-seq_short_count (7 failures of seq_bench); cmfb_polarity and signoff's clean rerun were
-still running when these figures were read (in this session's earlier fault run, signoff
-run --only faults on 1626eb2 with the Schmitt change, cmfb_polarity read -180 deg, caught).
+caught in that run, and so were tunella.toml's three: ref_well_to_vdd (fc 85.60 kHz at tt),
+cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench);
+signoff's clean rerun of the faults' rows was still running when these figures were read.
 
 Bench times in that run (wall, with up to 11 runs at once on 8 cores, one thread each, and other simulations of the project on the machine beside it):
 corner 454 to 810 s, hd3 513 to 711 s, wakeup 519 to 584 s, spur 526 to 713 s, noise 290 to 335 s,
