@@ -27,34 +27,13 @@ foreach need {build/seq_wake.vvp build/gm_va.osdi} {
     }
 }
 
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+lappend auto_path [file join $root meas lib]
+package require tunella::meas
+source [file join $root meas lib runs.tcl]
+namespace path ::tunella::meas
 
-# The deck's lines with the project's .include files read in (paths relative to the file
-# that includes them), its title and .end dropped, and $ROOT made the project's root.
-proc flatten {path {top 1}} {
-    global root
-    set out {}
-    set lines [split [string map [list {$ROOT} $root] [slurp $path]] \n]
-    if {$top} {
-        set lines [lrange $lines 1 end]
-    }
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend out {*}[flatten [file normalize [file join [file dirname $path] $name]] 0]
-        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            lappend out $line
-        }
-    }
-    return $out
-}
-
-set header [slurp $env(SIGNOFF_HEADER)]
-set body [join [flatten [file join $root benches seq_bench.sp]] \n]
+set header [Slurp $env(SIGNOFF_HEADER)]
+set body [join [flatten_deck [file join $root benches seq_bench.sp] $root] \n]
 # ngspice lowers the case of a path in sim_args: give Icarus a link in the run's folder
 set n [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $body {sim_args=["./seq_wake.vvp"]} body]
 if {$n != 1} {
@@ -71,9 +50,10 @@ close $f
 
 set log [file join $dir run.log]
 set code [catch {exec sh -c "cd '$dir' && ngspice -b seq_bench.cir > run.log 2>&1"} msg]
-set text [slurp $log]
-if {$code || [regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted|time reversal.*} $text bad]} {
-    puts stderr "error: seq_bench.tcl: ngspice: [string trim [expr {$code ? $msg : $bad}]]; see $log"
+set text [Slurp $log]
+set bad [concat [log_errors $text] [regexp -all -inline -line {time reversal.*} $text]]
+if {$code || [llength $bad]} {
+    puts stderr "error: seq_bench.tcl: ngspice: [string trim [expr {$code ? $msg : [lindex $bad 0]}]]; see $log"
     exit 1
 }
 

@@ -20,34 +20,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set dir $env(SIGNOFF_DIR)
 
-proc slurp {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+lappend auto_path [file join $root meas lib]
+package require tunella::meas
+source [file join $root meas lib runs.tcl]
+namespace path ::tunella::meas
 
-# The deck's lines with the project's .include files read in (paths relative to the file
-# that includes them), its title and .end dropped, and $ROOT made the project's root.
-proc flatten {path {top 1}} {
-    global root
-    set out {}
-    set lines [split [string map [list {$ROOT} $root] [slurp $path]] \n]
-    if {$top} {
-        set lines [lrange $lines 1 end]
-    }
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend out {*}[flatten [file normalize [file join [file dirname $path] $name]] 0]
-        } elseif {![regexp -nocase {^\s*\.end\s*$} $line]} {
-            lappend out $line
-        }
-    }
-    return $out
-}
-
-set header [slurp $env(SIGNOFF_HEADER)]
-set body [join [flatten [file join $root benches corner.sp]] \n]
+set header [Slurp $env(SIGNOFF_HEADER)]
+set body [join [flatten_deck [file join $root benches corner.sp] $root] \n]
 # ngspice lowers the case of a path in sim_args: give Icarus a link in the run's folder
 set body [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $body {sim_args=["./seq_wake.vvp"]}]
 
@@ -79,10 +58,11 @@ foreach temp $temps {
         puts stderr "error: tempco.tcl: the run at $temp C left no exit status; see $log"
         exit 1
     }
-    set text [slurp $log]
-    set code [string trim [slurp [file join $run status]]]
-    if {$code != 0 || [regexp -line {^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*|simulation\(s\) aborted} $text bad]} {
-        puts stderr "error: tempco.tcl: ngspice at $temp C: [string trim [expr {$code != 0 ? "exit $code" : $bad}]]; see $log"
+    set text [Slurp $log]
+    set code [string trim [Slurp [file join $run status]]]
+    set bad [log_errors $text]
+    if {$code != 0 || [llength $bad]} {
+        puts stderr "error: tempco.tcl: ngspice at $temp C: [expr {$code != 0 ? "exit $code" : [lindex $bad 0]}]; see $log"
         exit 1
     }
     set code [catch {exec tclsh [file join $root meas corner.tcl] raw=[file join $run corner.raw] \

@@ -271,6 +271,13 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **A driver killed mid-run left an empty log**: Tcl's stdout to a file is fully buffered.
   Fix: `fconfigure stdout -buffering line`.
 
+- **The log checks of the tempco and seq_bench command benches never matched an error line**:
+  `(Error|ERROR|Fatal)\b` (in Tcl's regular expressions \b is a backspace). Only the exit status
+  and the time-step messages guarded their runs. Fix: both benches use meas/lib/runs.tcl
+  (flatten_deck for the deck, log_errors for the log, as the model bench does) instead of
+  their own copies; their CI logs of e1c8ba8 hold no line that log_errors flags, and both
+  benches ran again by hand with the same figures (tempco 78.283 ppm/C, seq_bench 0 failures).
+
 ## Layout and extraction (core)
 
 - **Simulated on signoff's own extraction, a core transient ran 8 times slower than on the
