@@ -40,7 +40,7 @@ architecture.md and the statement of work is specification.md, beside the projec
 ## Results
 
 From the whole CI run of commit e1c8ba8 on 2026-12-25: `bash .ci/run` in a fresh clone with an
-empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (a time-out of 60 min came after it and is not yet run in CI); the run's last part, the faults, was still going when these figures were read). Every bench
+empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (a time-out of 60 min came after it and is not yet run in CI); its faults 3 of 3 caught). Every bench
 simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
 filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
 netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),
@@ -80,13 +80,13 @@ the spur bench's mismatch samples (RV-6); the model's fc 100057 / 96789 / 103715
 the transistors' 99872 / 96596 / 103510 Hz. The drawn core: DRC 0 errors, LVS match,
 38 920 um2 (core.toml). core.toml's faults, layout_k_open and startup_branch_open, were
 caught in that run, and so were tunella.toml's three: ref_well_to_vdd (fc 85.60 kHz at tt),
-cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench);
-signoff's clean rerun of the faults' rows was still running when these figures were read.
+cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench).
 
 Bench times in that run (wall, with up to 11 runs at once on 8 cores, one thread each, and other simulations of the project on the machine beside it):
 corner 454 to 810 s, hd3 513 to 711 s, wakeup 519 to 584 s, spur 526 to 713 s, noise 290 to 335 s,
 stability 309 to 351 s, pdown 131 to 168 s, startup 422 to 460 s, supply cut at 30 min,
-clockstop 346 to 384 s, tempco 352 s, model 287 to 296 s, seq_flow 140 s. CI wall time: not yet known (the run was still going at 16:55, 73 min after its start), over the
+clockstop 346 to 384 s, tempco 352 s, model 287 to 296 s, seq_flow 140 s. CI wall time: about 4590 s (15:41:37 to 16:58:07, from the clone to the log's last line;
+.ci/run printed no time, as make test failed), over the
 plan's 30 minutes (signoff/pending, ci-time).
 
 ## Use

@@ -31,4 +31,4 @@ repairs it and the run that shows it. Figures: the CI run of e1c8ba8 (README, Re
 | RV-4 fc's supply sensitivity | cascoded NMOS stacks (M3/M4 and the bias copy, 40/1 cascodes) in ref_scbeta and bias_dist; the tails follow their drains in the benches. Target +-5 % on the extracted core. | covered: fc 99.87 / 96.60 / 103.51 kHz on the extracted core (-3.28 / +3.64 % about tt), within +-5 %, in the CI run of e1c8ba8 (README, Results) |
 | RV-5 VCM margin and size comments | the noise bench prints vcm_op_v at its operating point; the comments of gm_cell and bias_dist name no figure that a run does not give. | covered: VCM 0.459 / 0.511 / 0.415 V at tt / slow_cold / fast_hot against the 0.55 V bound (39 mV of margin at slow_cold), in the CI run of e1c8ba8 (README, Results) |
 | RV-6 charge injection shown only with identical halves | the spur bench prints reset_step_mv (differential) and reset_step_cm_mv (common mode) at the release of RST_INT, for the nominal run and for each of the 5 fixed-seed mismatch samples of clock_spur_mismatch. | covered: release step 2.5e-8 mV differential and 0.014 mV common mode with identical halves (tt); 0.019 to 0.160 mV differential and 0.012 to 0.017 mV common mode over the 5 mismatch samples, in the CI run of e1c8ba8 (README, Results) |
-| RV-7 CI time | benches/tempco.tcl runs its three corner simulations side by side (three processes, one thread each); make test runs core.toml and tunella.toml side by side; [spice] options reltol 1e-3 (docs/failures.md). | partly: the tempco bench ran in 352 s wall (516 s in a row before); the corner deck sets reltol 1e-3 (about 200 s alone instead of 500 s on the extracted core); the whole CI still runs over 30 min (signoff/pending, ci-time; the run of e1c8ba8 was still going after 73 min, with other simulations on the machine) |
+| RV-7 CI time | benches/tempco.tcl runs its three corner simulations side by side (three processes, one thread each); make test runs core.toml and tunella.toml side by side; [spice] options reltol 1e-3 (docs/failures.md). | partly: the tempco bench ran in 352 s wall (516 s in a row before); the corner deck sets reltol 1e-3 (about 200 s alone instead of 500 s on the extracted core); the whole CI still runs over 30 min (signoff/pending, ci-time; the run of e1c8ba8 took about 77 min, with other simulations on the machine) |
