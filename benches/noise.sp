@@ -8,6 +8,11 @@
 * vn_uvrms. The tail current and VCM at the operating point are printed (itail_op_ua,
 * vcm_op_v: gm_cell's input and cascode bias, kept in view against its bounds, RV-5).
 
+* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
+* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
+* with 1e-4 and 35 with 1e-3 (docs/failures.md).
+.option reltol=1e-3
+
 .include ../spice/biquad.spice
 .include held.spice
 vin_h vd_h 0 dc 0 ac 1

@@ -3,11 +3,17 @@
 * Whole macro, seq_wake through d_cosim (benches/macro.spice); no input signal. The time
 * step is held to 2 ns so that the clock and its harmonics up to 8 MHz are resolved.
 * meas/spur.tcl reports 20 log(20 mV / largest differential tone at k x 2 MHz, k = 1..4)
-* over the last 50 us. With identical halves only mismatch turns the common-mode clock
-* ripple differential: the project's row clock_spur_mismatch runs this bench over
-* fixed-seed mismatch samples; it also reports the integrators' release step (RST_INT's
-* fall), differential and common mode, which only mismatch makes differential (review of
-* the first cut, RV-6).
+* over the last 20 us of the 70 us record (40 clock periods; the window must start 10 us
+* or more after READY, which rises near 34 us). With identical halves only mismatch turns
+* the common-mode clock ripple differential: the project's row clock_spur_mismatch runs
+* this bench over fixed-seed mismatch samples; it also reports the integrators' release
+* step (RST_INT's fall), differential and common mode, which only mismatch makes
+* differential (review of the first cut, RV-6).
+
+* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
+* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
+* with 1e-4 and 35 with 1e-3 (docs/failures.md).
+.option reltol=1e-3
 
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice
@@ -15,6 +21,6 @@ vvd vdiff 0 0
 
 .control
 save v(outp) v(outn) v(ready) v(xdut.rst_int)
-tran 2n 100u 0 2n
+tran 2n 70u 0 2n
 write spur.raw v(outp) v(outn) v(ready) v(xdut.rst_int)
 .endc

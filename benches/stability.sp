@@ -17,6 +17,11 @@
 * meas/pm.tcl reports each PM (pm_<loop>_deg) and the least (pm_deg), or -180 where
 * T(0) <= 1 or T(0) < 0. The tail current at the copy's operating point is printed.
 
+* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
+* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
+* with 1e-4 and 35 with 1e-3 (docs/failures.md).
+.option reltol=1e-3
+
 .include ../spice/biquad.spice
 .include held.spice
 binp_h inp_h 0 V = V(vcm_h)

@@ -7,6 +7,11 @@
 * period. It also reports the differential output step when the integrators' reset is
 * released (reset_step_mv).
 
+* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
+* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
+* with 1e-4 and 35 with 1e-3 (docs/failures.md).
+.option reltol=1e-3
+
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice
 vvd vdiff 0 0

@@ -238,6 +238,31 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   chgtol 1e-15, and the corner deck alone sets reltol 1e-3: the three corners and the 20
   samples ran through their first 15 us (by hand, from that CI run's decks), and the tt deck
   took 198 s alone with fc 99872.24 Hz.
+- **The project's CI run of 8a7ffea failed after 3445 s: SIGNOFF FAIL on tunella.toml's spec**
+  (faults 3 of 3 caught). Only the tail of its output was shown, which holds no error line,
+  so the failing item is not known. Read for it: the supply bench could not have reached
+  its 60 min time-out within 3445 s; the perturbed decks below ran through. The likeliest
+  cause found is a command bench's time-out: model had 15 min and took 287 to 296 s in the
+  CI run of e1c8ba8, where it started after most decks had ended; started while every core
+  is busy, its corner deck (about 200 s alone) takes two to four times longer (454 to 810 s
+  for the corner deck in that run). Fix: the command benches' time-outs are about three
+  times their loaded wall time (model and tempco 45 min, seq_flow 30). Checked by hand
+  against numerical fragility on another machine: the 23 corner decks' first 6 us with the
+  tone amplitude moved by 1e-12 to 5e-12 (69 runs), the supply deck's first 3 us with one
+  load moved by 1e-9 (4 runs) and the pdown operating point at each corner (9 runs) all ran
+  through.
+- **The CI ran about 77 min (e1c8ba8) and 57 min (8a7ffea) against the plan's 30** (third
+  attempt at RV-7, after reltol 1e-3 for every bench and then for the corner deck alone).
+  Fix: hd3, spur, wakeup, clockstop, noise and stability set reltol 1e-3 as the corner deck
+  does (chgtol stays 1e-15); the spur bench's window is 20 us (40 clock periods) of a 70 us
+  record; the supply bench averages 10 us from 2 us after READY over a 50 us record. Run at
+  tt by signoff sim, seven runs at once, with the tt figures of the CI run of e1c8ba8 beside:
+  hd3 48.017 dBc (48.02) in 205 s, spur 203.07 dBc (213.9, numerical noise) in 212 s, wakeup
+  33.401 us (33.40) in 208 s, clockstop 1.3407 / 1.2946 / 23.034 us (1.345 / 1.295 / 23.03)
+  in 183 s, DR 44.139 dB (44.14) in 127 s, PM 60.162 deg (60.2) in 129 s, supply 5.0196 uA
+  (5.02 by hand over the 20 us from 10 us after READY) in 1246 s. The first 15 us of hd3,
+  spur, wakeup and clockstop at slow_cold and fast_hot and of the spur's five samples, and
+  noise and stability whole at both, ran through by hand (their figures not read).
 
 ## Measurements
 
