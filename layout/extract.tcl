@@ -75,10 +75,38 @@ proc merge_parallel {in out} {
         }
         set sum($key) $new
     }
+    # Magic writes the capacitors in an order, and each with its two nets in an order, that
+    # change from one extraction to the next (its hash tables), and a sum of many parts can
+    # differ in its seventh digit (VDDA to xref_vbp: 53.16147, 53.16148, 53.16149 fF); the
+    # simulation's round-off follows the netlist, and the benches' Newton steps can fail on it
+    # (docs/failures.md). So they are written canonically: each value to six digits, the two
+    # nets sorted, the capacitors sorted by nets and value and renumbered, where the first was.
+    set caps {}
+    set kept {}
+    foreach item $order {
+        lassign $item kind v
+        if {$kind eq "line" && [regexp {^C\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $v -> n1 n2 c]} {
+            if {![llength $caps]} { lappend kept [list caps {}] }
+            lappend caps [list {*}[lsort [list $n1 $n2]] $c]
+            continue
+        }
+        lappend kept $item
+    }
+    set order $kept
     set f [open $out w]
     set k 0
     foreach item $order {
         lassign $item kind v
+        if {$kind eq "caps"} {
+            set j 0
+            set caps [lmap c $caps {lreplace $c 2 2 [spice_num [lindex $c 2]]}]
+            # lsort is stable: by value, then the second net, then the first
+            foreach cap [lsort -index 0 [lsort -index 1 [lsort -index 2 -real $caps]]] {
+                puts $f [format "C%d %s %s %.6g" $j {*}$cap]
+                incr j
+            }
+            continue
+        }
         if {$kind eq "line"} {
             puts $f $v
             continue

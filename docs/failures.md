@@ -240,17 +240,30 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   took 198 s alone with fc 99872.24 Hz.
 - **The project's CI run of 8a7ffea failed after 3445 s: SIGNOFF FAIL on tunella.toml's spec**
   (faults 3 of 3 caught). Only the tail of its output was shown, which holds no error line,
-  so the failing item is not known. Read for it: the supply bench could not have reached
-  its 60 min time-out within 3445 s; the perturbed decks below ran through. The likeliest
-  cause found is a command bench's time-out: model had 15 min and took 287 to 296 s in the
-  CI run of e1c8ba8, where it started after most decks had ended; started while every core
-  is busy, its corner deck (about 200 s alone) takes two to four times longer (454 to 810 s
-  for the corner deck in that run). Fix: the command benches' time-outs are about three
-  times their loaded wall time (model and tempco 45 min, seq_flow 30). Checked by hand
-  against numerical fragility on another machine: the 23 corner decks' first 6 us with the
-  tone amplitude moved by 1e-12 to 5e-12 (69 runs), the supply deck's first 3 us with one
-  load moved by 1e-9 (4 runs) and the pdown operating point at each corner (9 runs) all ran
-  through.
+  so the failing item is not known. First suspect: a command bench's time-out (model had
+  15 min and took 287 to 296 s in the CI run of e1c8ba8, where it started after most decks
+  had ended; started while every core is busy, its corner deck takes two to four times
+  longer). Fix: the command benches' time-outs are about three times their loaded wall time
+  (model and tempco 45 min, seq_flow 30). By hand, against numerical fragility: the 23 corner
+  decks' first 6 us with the tone amplitude moved by 1e-12 to 5e-12 (69 runs), the supply
+  deck's first 3 us with one load moved by 1e-9 (4 runs) and the pdown operating point at
+  each corner (9 runs) all ran through.
+- **Then the CI run of 1817dcd stopped the clockstop deck at tt: 'Timestep too small; time =
+  46.3161 us, cause unrecorded'**, 1.3 us after the clock stop, as the Y detector's Schmitt
+  trigger and BIAS_OK's NAND switch; the same deck had run through by signoff sim an hour
+  before. Cause: the two runs simulated different netlists of the same layout: Magic wrote
+  the core's 496 capacitors in another order, with their nets in another order and one value
+  different in its seventh digit (53.16147 against 53.16149 fF), so the round-off differed,
+  and the decks' Newton steps at such a regenerative switch can fail on round-off alone (the
+  failing deck, run again, failed at the same time point; reltol 1e-4, gmin 1e-11 or 1e-13,
+  each alone, let it through; maxord 2 and itl4 100 did not). This is likely what the
+  project's run of 8a7ffea met too: its spur figures differed from the CI run here of
+  e1c8ba8 (208.51 against 213.93 dBc at fast_hot) with no change to the spur deck or the
+  design. Fix: layout/extract.tcl writes the capacitors canonically (values to six digits,
+  nets and capacitors sorted), so that every extraction of one layout gives the same netlist
+  (four extractions in a row, byte for byte) and a CI run here simulates what any other does.
+  The fragility itself is not removed: a change to the core's layout or to a deck can meet
+  such a step again.
 - **The CI ran about 77 min (e1c8ba8) and 57 min (8a7ffea) against the plan's 30** (third
   attempt at RV-7, after reltol 1e-3 for every bench and then for the corner deck alone).
   Fix: hd3, spur, wakeup, clockstop, noise and stability set reltol 1e-3 as the corner deck
