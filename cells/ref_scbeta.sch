@@ -631,3 +631,14 @@ lost (X), when the clock stops (Y) and at once with
 EN_A.} 4360 -118.14 0 0 0.3 0.3 {}
 T {ref_scbeta: switched-capacitor beta-multiplier reference with start-up and bias_ok} -60 -296.14 0 0 0.8 0.8 {}
 T {VDDA - VR = n UT ln K,  I_PTAT = Cs f n UT ln K (K = 24, f = 2 MHz):  about 0.53 uA at 27 C, PTAT;  budget 2 I_PTAT.  Ports: VDDA VSS CK1 CK2 EN_A VBN_REF BIAS_OK} -60 -226.14 0 0 0.4 0.4 {}
+N 3500 300 3500 330 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 360 0 0 {name=cko model=cap_cmim w=2.6u l=6u m=1 spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 3500 390 0 0 {name=l90 sig_type=std_logic lab=VSS}
+N 4380 440 4380 470 {}
+C {sg13g2_pr/cap_cmim.sym} 4380 500 0 0 {name=cky model=cap_cmim w=2.6u l=6u m=1 spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 4380 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {cko, cky: 2.6 x 6 um MIM (about
+25 fF) on okx and oky: their
+regenerative edges take some ns,
+and ngspice's Newton steps across
+them no longer fail (docs/failures.md)} 3480 560 0 0 0.28 0.28 {}

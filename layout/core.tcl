@@ -384,13 +384,15 @@ proc core_prow {} {
 # outside, a Cp unit below, the same three Metal5 tabs), their top-plate wires drawn alike.
 # a kit cap_cmim (array) with the lower-left of its Metal5 bottom plate(s) at (x, y); the
 # generator places an array by its last unit, so move it by its real bounding box
-proc caps_unit {name x y w {nx 1} {ny 1}} {
+proc caps_unit {name x y w {nx 1} {ny 1} {l ""}} {
+    if {$l eq ""} {set l $w}
     box values 0um 0um 0um 0um
-    magic::gencell sg13g2::cap_cmim $name w $w l $w nx $nx ny $ny
+    magic::gencell sg13g2::cap_cmim $name w $w l $l nx $nx ny $ny
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set p [expr {$w + 1.8}]
-    move to [expr {$x - ($x2 - $x1 - ($nx*$p - 0.6))/2}]um [expr {$y - ($y2 - $y1 - ($ny*$p - 0.6))/2}]um
+    set q [expr {$l + 1.8}]
+    move to [expr {$x - ($x2 - $x1 - ($nx*$p - 0.6))/2}]um [expr {$y - ($y2 - $y1 - ($ny*$q - 0.6))/2}]um
     select clear
 }
 # Metal4 pad -> Via3 -> Metal3 up to the top edge, a port on its top 1 um ((xc, y4): the Via4)
@@ -567,11 +569,11 @@ proc heights {y0 nets} {
     return $ys
 }
 
-# A small MIM (cap_cmim w x w), bottom plate's lower-left at (x, yb); both plates drop below it
-# to Metal4 (top plate at the centre, bottom plate 1.6 um right), then via3 and via2 to a Metal2
-# line down to its track. Returns the two connections and the x past it.
-proc smim {name w x yb top bot} {
-    caps_unit $name $x $yb $w
+# A small MIM (cap_cmim w wide, l high), bottom plate's lower-left at (x, yb); both plates drop
+# below it to Metal4 (top plate at the centre, bottom plate 1.6 um right), then via3 and via2 to a
+# Metal2 line down to its track. Returns the two connections and the x past it.
+proc smim {name w l x yb top bot} {
+    caps_unit $name $x $yb $w 1 1 $l
     set xc [expr {$x + ($w + 1.2)/2}]
     set yt [expr {[caps_topdrop $xc $yb -1] - 1.0}]
     set yo [expr {[caps_botdrop [expr {$xc+1.6}] $yb -1] - 1.0}]
@@ -605,8 +607,10 @@ set ndevs {
     bo2 0.3 0.13 BIAS_OK okn VSS  ien2b 0.3 0.13 enbb EN_A VSS  pd3 0.3 0.13 VCM enbb VSS
     vn1 0.3 10 VCM VCM vn1        vn2 0.3 10 vn1 VCM vn2        vn3 0.3 10 vn2 VCM VSS
 }
-# MIMs: name side top-plate bottom-plate
-set mims {cx 2 tx VSS  cxk 2 X VDDA  chm 8 hm VDDA  chv 8 hv VDDA  cy0 3.5 Y VSS  cy 4.5 ty VSS}
+# MIMs: name width height top-plate bottom-plate. cko and cky (2.6 x 6 um) load the detectors'
+# outputs, the last two, as tall as the row allows: the space to the right column is 7.4 um.
+set mims {cx 2 2 tx VSS  cxk 2 2 X VDDA  chm 8 8 hm VDDA  chv 8 8 hv VDDA  cy0 3.5 3.5 Y VSS
+          cy 4.5 4.5 ty VSS  cko 2.6 6 okx VSS  cky 2.6 6 oky VSS}
 # logic tracks, bottom to top (NMOS-only nets low, PMOS-only nets high)
 set lnets {VSS g1m g2m inj tym nam vn1 vn2 VCM s2 ty VBN_REF enbr enbb p1 p2 CK1 CK2 EN_A n1 n2
            okx oky okn BIAS_OK X Y tx s1 vbp vbpt hm hv VDDA}
@@ -638,8 +642,8 @@ proc core_logic {x0 y0 more} {
     V via1 [expr {$x0+0.3}] [expr {$yR+0.3}]
     lappend conns [list VDDA [expr {$x0+0.3}] [expr {$yR+0.3}] metal2]
     set xm [expr {$xp + 0.5}]
-    foreach {nm w top bot} $::mims {
-        lassign [smim $nm $w $xm [expr {[lindex $ys end] + 4.4}] $top $bot] cm xm
+    foreach {nm w l top bot} $::mims {
+        lassign [smim $nm $w $l $xm [expr {[lindex $ys end] + 4.4}] $top $bot] cm xm
         lappend conns {*}$cm
     }
     set xs [tracks metal3 $ys $conns]

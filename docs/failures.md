@@ -244,26 +244,34 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   15 min and took 287 to 296 s in the CI run of e1c8ba8, where it started after most decks
   had ended; started while every core is busy, its corner deck takes two to four times
   longer). Fix: the command benches' time-outs are about three times their loaded wall time
-  (model and tempco 45 min, seq_flow 30). By hand, against numerical fragility: the 23 corner
-  decks' first 6 us with the tone amplitude moved by 1e-12 to 5e-12 (69 runs), the supply
-  deck's first 3 us with one load moved by 1e-9 (4 runs) and the pdown operating point at
-  each corner (9 runs) all ran through.
-- **Then the CI run of 1817dcd stopped the clockstop deck at tt: 'Timestep too small; time =
-  46.3161 us, cause unrecorded'**, 1.3 us after the clock stop, as the Y detector's Schmitt
-  trigger and BIAS_OK's NAND switch; the same deck had run through by signoff sim an hour
-  before. Cause: the two runs simulated different netlists of the same layout: Magic wrote
-  the core's 496 capacitors in another order, with their nets in another order and one value
-  different in its seventh digit (53.16147 against 53.16149 fF), so the round-off differed,
-  and the decks' Newton steps at such a regenerative switch can fail on round-off alone (the
-  failing deck, run again, failed at the same time point; reltol 1e-4, gmin 1e-11 or 1e-13,
-  each alone, let it through; maxord 2 and itl4 100 did not). This is likely what the
-  project's run of 8a7ffea met too: its spur figures differed from the CI run here of
-  e1c8ba8 (208.51 against 213.93 dBc at fast_hot) with no change to the spur deck or the
-  design. Fix: layout/extract.tcl writes the capacitors canonically (values to six digits,
-  nets and capacitors sorted), so that every extraction of one layout gives the same netlist
-  (four extractions in a row, byte for byte) and a CI run here simulates what any other does.
-  The fragility itself is not removed: a change to the core's layout or to a deck can meet
-  such a step again.
+  (model and tempco 45 min, seq_flow 30). The likelier cause came out of the next two runs.
+- **The CI run of 1817dcd stopped the clockstop deck at tt ('Timestep too small; time =
+  46.3161 us, cause unrecorded')**, 1.3 us after the clock stop, as the Y detector's output
+  and BIAS_OK's NAND switched; the same deck had run through by signoff sim an hour before.
+  The two runs had simulated different netlists of one layout: Magic wrote the core's 496
+  capacitors in another order, with their nets in another order and one value different in
+  its seventh digit (53.16147 against 53.16149 fF). Fix, first part: layout/extract.tcl writes
+  the capacitors canonically (values to six digits, nets and capacitors sorted), so that every
+  extraction of one layout gives the same netlist (four in a row, byte for byte). The CI run of
+  that (0ee0613) then stopped corner sample 12 at 1.598 us, also 'cause unrecorded': the
+  failure is not the extraction's but the decks'. The project's run of 8a7ffea likely met the
+  same: its spur figures differed from the CI run here of e1c8ba8 (208.51 against 213.93 dBc at
+  fast_hot) with no change to the deck, so its extraction differed too.
+- **Cause: the first Newton step across a detector's regenerative edge.** Every stop read
+  (samples 1, 4, 11 and 12, clockstop) came as okx (the X detector's Schmitt output) or oky
+  started to move, after the time step had grown to 14 or 15 ns (2.6 ns with a 5 ns step
+  limit); once that step failed, every smaller one failed too, down to 1e-20 s. Counted on
+  the corner deck's first 2.2 us (the reference's start, where the X detector switches) over
+  the 23 decks of a CI run with the supply moved by k x 1e-9 (each k another round-off): with
+  reltol 1e-3 (the deck's own) 2 stops in 138 runs (sample 12 unmoved among them); reltol
+  3e-4: 5 in 230; reltol 1e-4: 1 in 152; trtol 1: 2 in 138; a 5 ns step limit: 1 in 230; trap: 3 in 139;
+  2/1 PMOS gate capacitors on okx and oky: 1 in 111; 2.4 um MIM squares (about 10 fF): 1 in
+  231; ideal 20 fF capacitors from okx and oky to VSS: none in 563. (Moving the input tones'
+  amplitude instead moved nothing in the core: sample 12 stopped in all ten such runs.)
+  Fix: cko and cky, 2.6 x 6 um MIMs (about 25 fF) from okx and oky to VSS, the last two of
+  the logic block's MIM row (layout/core.tcl; DRC and LVS clean, the core's area unchanged):
+  none in 345 such runs on the extracted core with them. The detectors' edges take some ns,
+  against their 1.3 us response.
 - **The CI ran about 77 min (e1c8ba8) and 57 min (8a7ffea) against the plan's 30** (third
   attempt at RV-7, after reltol 1e-3 for every bench and then for the corner deck alone).
   Fix: hd3, spur, wakeup, clockstop, noise and stability set reltol 1e-3 as the corner deck
