@@ -639,6 +639,7 @@ C {sg13g2_pr/cap_cmim.sym} 4380 500 0 0 {name=cky model=cap_cmim w=2.6u l=6u m=1
 C {lab_pin.sym} 4380 530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {cko, cky: 2.6 x 6 um MIM (about
 25 fF) on okx and oky: their
-regenerative edges take some ns,
-and ngspice's Newton steps across
-them no longer fail (docs/failures.md)} 3480 560 0 0 0.28 0.28 {}
+regenerative edges take some ns;
+ngspice's steps across them did not
+fail in 345 start-up runs, against
+about 1 in 70 without (docs/failures.md)} 3480 560 0 0 0.28 0.28 {}

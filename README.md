@@ -39,8 +39,8 @@ architecture.md and the statement of work is specification.md, beside the projec
 
 ## Results
 
-From the whole CI run of commit e1c8ba8 on 2026-12-25: `bash .ci/run` in a fresh clone with an
-empty HOME, which ran `make test` (tcltest 223 of 223 passed; signoff run signoff/core.toml: SIGNOFF PASS; signoff run signoff/tunella.toml: SIGNOFF FAIL, its one failure the supply bench, which ran into signoff's 30 min time-out (a time-out of 60 min came after it and is not yet run in CI); its faults 3 of 3 caught). Every bench
+From the whole CI run of commit 45aaa6a on 2026-12-25: `bash .ci/run` in a fresh clone with an
+empty HOME, which ran `make test` (tcltest 224 of 224 passed; signoff run signoff/core.toml: SIGNOFF PASS, its faults 2 of 2 caught; signoff run signoff/tunella.toml: SIGNOFF PASS, spec 19 of 19 items met, its faults 3 of 3 caught). Every bench
 simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
 filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
 netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),
@@ -51,42 +51,42 @@ margin is the least distance to the limit over the corners shown.
 |---|---|---|---|---|---|---|
 | corner frequency, typical | 95 to 105 kHz | 99.87 kHz |  |  | 4.87 kHz | met |
 | corner frequency, every corner (extracted core) | 88 to 112 kHz | 99.87 kHz | 96.60 kHz | 103.51 kHz | 8.49 kHz | met |
-| corner frequency, mismatch, mean +- 3 sigma of 20 samples (their fc's mean and standard deviation) | 88 to 112 kHz | 97.52 to 101.93 kHz |  |  | 9.52 kHz | met |
+| corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 97.32 to 102.09 kHz |  |  | 9.32 kHz | met |
 | HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.02 | 46.48 | 50.30 | 11.48 | met |
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
 | wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
-| power-down current (routed seq_wake) | <= 200 nA | 0.454 | 0.0221 | 13.5 | 187 | met |
-| active supply current | <= 10 uA | not run to its end | | | | open: the deck hit the 30 min time-out; by hand (signoff sim, 60 min limit) 5.02 uA at tt |
+| power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
+| active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
 | model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
-| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.345 | 1.360 | 1.449 | 3.551 | met |
-| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.295 | 1.311 | 1.291 | 3.689 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.355 | 1.383 | 1.456 | 3.544 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.305 | 1.363 | 1.297 | 3.637 | met |
 | clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
 | power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.3 |  |  | 71.7 | met |
-| clock spur, zero input (stretch) | >= 55 dBc | 213.9 dBc | 199.5 dBc | 202.0 dBc | 144.5 dB | met (identical halves: numerical noise) |
-| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 116.0 dBc |  |  | 61.0 dB | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.1 |  |  | 71.9 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 204.8 | 201.2 | 198.1 | 143.1 | met |
+| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 117.7 dBc |  |  | 62.7 dB | met |
 | sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
 | sequencer through OpenROAD, violations | 0 | 0 |  |  |  | met |
 | sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | 0.1394 |  |  |  | met |
 
-Other figures of the same run: tail-current ripple at the clock 0.041 % peak to peak
+Other figures of the same run: tail-current ripple at the clock 0.038 % peak to peak
 (tt); VCM at the noise bench's operating point 0.459 / 0.511 / 0.415 V (tt / slow_cold /
 fast_hot; gm_cell's bound 0.55 V at ss 0 C, RV-5); RST_INT high 0.0081 us after EN (tt);
-the integrators' release step 2.47e-08 mV differential and 0.0142 mV common mode with
-identical halves (tt), 0.0191 to 0.16 mV differential and 0.0118 to 0.0175 mV common mode over
+the integrators' release step 1.69e-08 mV differential and 0.0141 mV common mode with
+identical halves (tt), 0.00214 to 0.301 mV differential and 0.012 to 0.0157 mV common mode over
 the spur bench's mismatch samples (RV-6); the model's fc 100057 / 96789 / 103715 Hz against
 the transistors' 99872 / 96596 / 103510 Hz. The drawn core: DRC 0 errors, LVS match,
-38 920 um2 (core.toml). core.toml's faults, layout_k_open and startup_branch_open, were
-caught in that run, and so were tunella.toml's three: ref_well_to_vdd (fc 85.60 kHz at tt),
-cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench).
+38 920 um2 (core.toml). Every planted fault was caught: in tunella.toml ref_well_to_vdd (fc 85.60 kHz at tt),
+cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench); in
+core.toml layout_k_open (LVS) and startup_branch_open (reference_startup). The start-up
+ratio iref_ratio in core.toml: 1.0000217 / 1.0000131 / 1.0001020 (tt / slow_cold / fast_hot).
 
-Bench times in that run (wall, with up to 11 runs at once on 8 cores, one thread each, and other simulations of the project on the machine beside it):
-corner 454 to 810 s, hd3 513 to 711 s, wakeup 519 to 584 s, spur 526 to 713 s, noise 290 to 335 s,
-stability 309 to 351 s, pdown 131 to 168 s, startup 422 to 460 s, supply cut at 30 min,
-clockstop 346 to 384 s, tempco 352 s, model 287 to 296 s, seq_flow 140 s. CI wall time: about 4590 s (15:41:37 to 16:58:07, from the clone to the log's last line;
-.ci/run printed no time, as make test failed), over the
+Bench times in that run (wall, with up to 16 runs at once on 8 cores (core.toml and tunella.toml side by side), one thread each):
+corner 302 to 374 s, hd3 224 to 310 s, wakeup 218 to 239 s, spur 204 to 273 s, noise 133 to 144 s,
+stability 147 to 161 s, pdown 115 to 145 s, startup 328 to 373 s, supply 1312 s,
+clockstop 165 to 170 s, tempco 266 s, model 231 to 241 s, seq_flow 91 s. CI wall time: 2831 s (.ci/run's own count, 21:11:26 to 21:58:37), over the
 plan's 30 minutes (signoff/pending, ci-time).
 
 ## Use
@@ -102,7 +102,7 @@ Two commands, from a fresh clone:
 Longer records, not in CI, with their results in docs/model.md and the datasheet:
 `make model-linearity` and `make model-spectrum` (on the model), `make plots` (the
 datasheet's curves, about half an hour), `make layout-png` and `make flow-png` (layout
-pictures).
+pictures), `make sch-png` (schematic pictures, with ImageMagick's convert).
 
 Both install the Debian packages they call (make, tcl) when missing and check for the
 rest. The project needs, on the path: ngspice 45 with its XSPICE code models and the

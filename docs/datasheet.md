@@ -14,7 +14,7 @@ in reset and raises READY once the bias has settled, and drops READY whenever th
 stops or the reference is lost.
 
 Every figure below names the run that made it. The results table is from the CI run of commit
-e1c8ba8 (README, Results, where the run and its one open item are described).
+45aaa6a (README, Results, where the run is described).
 
 ## Pins
 
@@ -64,21 +64,21 @@ limit over the corners shown.
 |---|---|---|---|---|---|---|
 | corner frequency, typical | 95 to 105 kHz | 99.87 kHz |  |  | 4.87 kHz | met |
 | corner frequency, every corner (extracted core) | 88 to 112 kHz | 99.87 kHz | 96.60 kHz | 103.51 kHz | 8.49 kHz | met |
-| corner frequency, mismatch, mean +- 3 sigma of 20 samples (their fc's mean and standard deviation) | 88 to 112 kHz | 97.52 to 101.93 kHz |  |  | 9.52 kHz | met |
+| corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 97.32 to 102.09 kHz |  |  | 9.32 kHz | met |
 | HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.02 | 46.48 | 50.30 | 11.48 | met |
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
 | wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
-| power-down current (routed seq_wake) | <= 200 nA | 0.454 | 0.0221 | 13.5 | 187 | met |
-| active supply current | <= 10 uA | not run to its end | | | | open: the deck hit the 30 min time-out; by hand (signoff sim, 60 min limit) 5.02 uA at tt |
+| power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
+| active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
 | model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
-| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.345 | 1.360 | 1.449 | 3.551 | met |
-| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.295 | 1.311 | 1.291 | 3.689 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.355 | 1.383 | 1.456 | 3.544 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.305 | 1.363 | 1.297 | 3.637 | met |
 | clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
 | power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.3 |  |  | 71.7 | met |
-| clock spur, zero input (stretch) | >= 55 dBc | 213.9 dBc | 199.5 dBc | 202.0 dBc | 144.5 dB | met (identical halves: numerical noise) |
-| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 116.0 dBc |  |  | 61.0 dB | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.1 |  |  | 71.9 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 204.8 | 201.2 | 198.1 | 143.1 | met |
+| clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 117.7 dBc |  |  | 62.7 dB | met |
 | sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
 | sequencer through OpenROAD, violations | 0 | 0 |  |  |  | met |
@@ -121,14 +121,16 @@ the model's .noise beside it; the wakeup deck at tt (tails within 1 % at 9.37 us
 common mode within 10 mV at 12.37 us, READY at 33.40 us); HD3 against amplitude from the
 model's 1 ms records (`make model-linearity`: 70.6 / 58.6 / 46.5 / 30.8 / 20.5 dBc at 5 / 10 /
 20 / 50 / 100 mV peak) with the transistors' 48.02 dBc at 20 mV. These were run one or two at
-a time in this session, each through `signoff sim`; one whole `make plots` has not been run
-from start to end.
+a time, each through `signoff sim`, before commit 1817dcd set reltol 1e-3 in the hd3, wakeup
+and noise decks and before 45aaa6a added the detectors' MIMs (the CI run of 45aaa6a gives the
+same tt figures to the digits shown here: 48.02 dBc, 33.40 us, 44.139 dB); one whole
+`make plots` has not been run from start to end.
 
 ## Area
 
 | part | area | how it is known |
 |---|---|---|
-| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of e1c8ba8) |
+| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of 45aaa6a) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
 | seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |

@@ -264,9 +264,9 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   the corner deck's first 2.2 us (the reference's start, where the X detector switches) over
   the 23 decks of a CI run with the supply moved by k x 1e-9 (each k another round-off): with
   reltol 1e-3 (the deck's own) 2 stops in 138 runs (sample 12 unmoved among them); reltol
-  3e-4: 5 in 230; reltol 1e-4: 1 in 152; trtol 1: 2 in 138; a 5 ns step limit: 1 in 230; trap: 3 in 139;
-  2/1 PMOS gate capacitors on okx and oky: 1 in 111; 2.4 um MIM squares (about 10 fF): 1 in
-  231; ideal 20 fF capacitors from okx and oky to VSS: none in 563. (Moving the input tones'
+  3e-4: 5 in 230; reltol 1e-4: 1 in 152; trtol 1: 2 in 138; a 5 ns step limit: 1 in 230;
+  trap: 3 in 139; 2/1 PMOS gate capacitors on okx and oky: 1 in 111; 2.4 um MIM squares
+  (about 10 fF): 1 in 231; ideal 20 fF capacitors from okx and oky to VSS: none in 563. (Moving the input tones'
   amplitude instead moved nothing in the core: sample 12 stopped in all ten such runs.)
   Fix: cko and cky, 2.6 x 6 um MIMs (about 25 fF) from okx and oky to VSS, the last two of
   the logic block's MIM row (layout/core.tcl; DRC and LVS clean, the core's area unchanged):
