@@ -87,7 +87,8 @@ Bench times in that run (wall, with up to 16 runs at once on 8 cores (core.toml 
 corner 302 to 374 s, hd3 224 to 310 s, wakeup 218 to 239 s, spur 204 to 273 s, noise 133 to 144 s,
 stability 147 to 161 s, pdown 115 to 145 s, startup 328 to 373 s, supply 1312 s,
 clockstop 165 to 170 s, tempco 266 s, model 231 to 241 s, seq_flow 91 s. CI wall time: 2831 s (.ci/run's own count, 21:11:26 to 21:58:37), over the
-plan's 30 minutes (signoff/pending, ci-time).
+plan's 30 minutes (signoff/pending, ci-time). The CI run of 92f2257 (the commit after it, docs
+and one schematic comment only) passed the same way: SIGNOFF PASS on both, 2653 s.
 
 ## Use
 
