@@ -10,10 +10,8 @@
 * tail current then (percent of settled), the time from the restart or the release to
 * READY high, and the margin by which READY rises after tail 1 has settled within 1 %.
 
-* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
-* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
-* with 1e-4 and 35 with 1e-3 (docs/failures.md).
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice.
+.include tran_options.spice
 
 .include ../spice/tunella.spice
 .include ../spice/seq_wake_cosim.spice
@@ -42,6 +40,6 @@ slo vbn 0 lo 0 swloss
 
 .control
 save v(ready) v(ck1) i(vt1)
-tran 5n 160u 0 20n
+tran 5n 160u 0 10n
 write clockstop.raw v(ready) v(ck1) i(vt1)
 .endc

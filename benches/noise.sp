@@ -8,10 +8,8 @@
 * vn_uvrms. The tail current and VCM at the operating point are printed (itail_op_ua,
 * vcm_op_v: gm_cell's input and cascode bias, kept in view against its bounds, RV-5).
 
-* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
-* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
-* with 1e-4 and 35 with 1e-3 (docs/failures.md).
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice.
+.include tran_options.spice
 
 .include ../spice/biquad.spice
 .include held.spice
@@ -24,7 +22,7 @@ cloadn_h outn_h 0 0.1p
 
 .control
 save v(vbn_c)
-tran 5n 50u 0 20n
+tran 5n 50u 0 10n
 meas tran vbn_settled avg v(vbn_c) from=40u to=50u
 alter vhold dc = vbn_settled
 * save everything again for the analyses of the held copy

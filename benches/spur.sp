@@ -10,10 +10,8 @@
 * step (RST_INT's fall), differential and common mode, which only mismatch makes
 * differential (review of the first cut, RV-6).
 
-* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
-* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
-* with 1e-4 and 35 with 1e-3 (docs/failures.md).
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice.
+.include tran_options.spice
 
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice

@@ -17,10 +17,8 @@
 * meas/pm.tcl reports each PM (pm_<loop>_deg) and the least (pm_deg), or -180 where
 * T(0) <= 1 or T(0) < 0. The tail current at the copy's operating point is printed.
 
-* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
-* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
-* with 1e-4 and 35 with 1e-3 (docs/failures.md).
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice.
+.include tran_options.spice
 
 .include ../spice/biquad.spice
 .include held.spice
@@ -52,7 +50,7 @@ ii4 0 cmg4 dc 0 ac 0
 
 .control
 save v(vbn_c)
-tran 5n 50u 0 20n
+tran 5n 50u 0 10n
 meas tran vbn_settled avg v(vbn_c) from=40u to=50u
 alter vhold dc = vbn_settled
 * save everything again for the analyses of the held copy

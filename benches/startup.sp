@@ -18,10 +18,9 @@
 * Cs f dV, dV = VDDA - VR and Cs the two halves as the kit's model gives them at this corner
 * (a replica measured in the same run) (design review DR-1).
 
-* reltol 1e-3 for this deck (the run's options set 1e-4): the ratios are judged to 1 %, and at
-* tt the schematic's iref_ratio was 1.0000170 against 1.0000108 with 1e-4, in 182 s against
-* 340 s of one thread.
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice (the ratios are judged to 1 %; at tt the
+* schematic's iref_ratio was 1.0000170 with reltol 1e-3 against 1.0000108 with 1e-4).
+.include tran_options.spice
 
 vvdd vdd 0 {vdd}
 vck1 ck1 0 pulse(0 {vdd} 10n 5n 5n 225n 500n)
@@ -61,7 +60,7 @@ xcr rc 0 cap_cmim w=29.6u l=29.6u m=1
 
 .control
 save i(btf1) i(bts1) v(vdda_f) v(xcf.xref.vr) i(vcr) v(tkel)
-tran 5n 160u 0 20n
+tran 5n 160u 0 10n
 meas tran cs_half avg i(vcr) from=0.2u to=0.8u
 meas tran itail_f avg i(btf1) from=150u to=160u
 meas tran itail_s avg i(bts1) from=150u to=160u

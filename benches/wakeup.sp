@@ -7,10 +7,8 @@
 * period. It also reports the differential output step when the integrators' reset is
 * released (reset_step_mv).
 
-* reltol 1e-3 (SPICE's default) for this deck, as for the corner deck; the run's options set
-* 1e-4 and chgtol stays 1e-15. On the corner deck a clock edge took about 80 time points
-* with 1e-4 and 35 with 1e-3 (docs/failures.md).
-.option reltol=1e-3
+* Transient options: benches/tran_options.spice.
+.include tran_options.spice
 
 .include macro.spice
 .include ../spice/seq_wake_cosim.spice
@@ -18,6 +16,6 @@ vvd vdiff 0 0
 
 .control
 save v(en) v(ready) v(xdut.rst_int) v(outp) v(outn) i(v.xdut.vitail1) i(v.xdut.vitail2) i(v.xdut.vitail3) i(v.xdut.vitail4)
-tran 5n 100u 0 20n
+tran 5n 100u 0 10n
 write wakeup.raw v(en) v(ready) v(xdut.rst_int) v(outp) v(outn) i(v.xdut.vitail1) i(v.xdut.vitail2) i(v.xdut.vitail3) i(v.xdut.vitail4)
 .endc

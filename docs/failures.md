@@ -284,6 +284,30 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   (5.02 by hand over the 20 us from 10 us after READY) in 1246 s. The first 15 us of hd3,
   spur, wakeup and clockstop at slow_cold and fast_hot and of the spur's five samples, and
   noise and stability whole at both, ran through by hand (their figures not read).
+- **The CI of 45aaa6a and 92f2257 still took 47 and 44 min** (fourth attempt at RV-7). The
+  supply deck started at 1119 s, when its row came up, and ran 1246 s to the end of the spec
+  check; about 30 corner decks took 280 to 310 s each with 16 runs on 8 cores. ngspice's own
+  account of the tt corner deck alone (reltol 1e-3, chgtol 1e-15, 20 ns step limit): 187 s,
+  35,579 time points, 167,636 Newton iterations, 166 s of it loading the devices; a clock
+  edge took about 30 points. Tried on that deck: chgtol 1e-14, 141 s with a 10 ns step limit
+  (25,922 points, fc 99874.16 against 99872.07 Hz); trap, 119 s (fc 99868.95 Hz) but 3 stops
+  in 460 starts (the first 2.2 us of the 23 decks of that CI run, supply moved by k x 1e-9),
+  all at 1.60 us; chgtol 1e-14 with the 20 ns limit stopped at 1.60 us at tt ('cause
+  unrecorded', as okx starts to rise), and ran through with seq_wake's clock input tied low
+  or with the 10 ns limit. Fix: benches/tran_options.spice (reltol 1e-3, chgtol 1e-14) for the
+  eight decks that simulate the clocked reference, each with a step limit of 10 ns (spur keeps
+  its 2 ns): 230 starts of the corner decks and 150 of hd3, spur (tt and its 5 samples),
+  wakeup and clockstop at tt ran through. By signoff sim at tt, up to 13 runs on the machine:
+  hd3 48.016 dBc, spur 200.61 dBc and 117.67 dBc (mismatch worst), wakeup 33.401 us,
+  clockstop 1.3517 / 1.3044 / 23.034 us, DR 44.139 dB, PM 60.162 deg; startup (core.toml)
+  1.000016. The supply deck was left as it was: with reltol 1e-3, 3e-4 or 2e-4, chgtol 1e-14
+  or 1e-13, trap, gmin 1e-11, first-order gear, a 5 or 20 ns step limit, inp tied to VCM by a
+  V source or a 1 uV input, it stopped between 1.14 and 2.24 us ('trouble with node inp', at
+  a clock edge while VCM was still at 0.03 V); `option reltol=1e-3` after a `stop` at 4 us
+  did not reach the running analysis (its option listing still read 1e-4); without its own
+  options it took 1120 s against 1188 s (5.0217 and 5.0221 uA). Its cost is the routed logic
+  as transistors: 53,161 points and 240,433 iterations for 50 us, 4.9 ms an iteration against
+  the corner deck's 1 ms.
 
 ## Measurements
 
