@@ -39,8 +39,8 @@ architecture.md and the statement of work is specification.md, beside the projec
 
 ## Results
 
-From the whole CI run of commit 45aaa6a on 2026-12-25: `bash .ci/run` in a fresh clone with an
-empty HOME, which ran `make test` (tcltest 224 of 224 passed; signoff run signoff/core.toml: SIGNOFF PASS, its faults 2 of 2 caught; signoff run signoff/tunella.toml: SIGNOFF PASS, spec 19 of 19 items met, its faults 3 of 3 caught). Every bench
+From the whole CI run of commit fbbdf88 on 2026-12-26: `bash .ci/run` in a fresh clone, its HOME
+holding only the tool state (.klayout, .xschem, .local) that the run before had left, which ran `make test` (tcltest 224 of 224 passed; signoff run signoff/core.toml: SIGNOFF PASS, its faults 2 of 2 caught; signoff run signoff/tunella.toml: SIGNOFF PASS, spec 19 of 19 items met, its faults 3 of 3 caught). Every bench
 simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
 filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
 netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),
@@ -58,37 +58,38 @@ margin is the least distance to the limit over the corners shown.
 | power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
 | active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
-| model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
-| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.355 | 1.383 | 1.456 | 3.544 | met |
-| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.305 | 1.363 | 1.297 | 3.637 | met |
+| model agreement, fc error | <= 3 % | 0.183 | 0.199 | 0.197 | 2.801 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.352 | 1.389 | 1.456 | 3.544 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.304 | 1.355 | 1.297 | 3.645 | met |
 | clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
 | power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.1 |  |  | 71.9 | met |
-| clock spur, zero input (stretch) | >= 55 dBc | 204.8 | 201.2 | 198.1 | 143.1 | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.0 |  |  | 72.0 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 200.6 | 194.9 | 195.9 | 139.9 | met |
 | clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 117.7 dBc |  |  | 62.7 dB | met |
 | sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
 | sequencer through OpenROAD, violations | 0 | 0 |  |  |  | met |
 | sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | 0.1394 |  |  |  | met |
 
-Other figures of the same run: tail-current ripple at the clock 0.038 % peak to peak
+Other figures of the same run: tail-current ripple at the clock 0.039 % peak to peak
 (tt); VCM at the noise bench's operating point 0.459 / 0.511 / 0.415 V (tt / slow_cold /
 fast_hot; gm_cell's bound 0.55 V at ss 0 C, RV-5); RST_INT high 0.0081 us after EN (tt);
-the integrators' release step 1.69e-08 mV differential and 0.0141 mV common mode with
-identical halves (tt), 0.00214 to 0.301 mV differential and 0.012 to 0.0157 mV common mode over
+the integrators' release step 6.17e-09 mV differential and 0.0143 mV common mode with
+identical halves (tt), 0.00213 to 0.301 mV differential and 0.0118 to 0.0156 mV common mode over
 the spur bench's mismatch samples (RV-6); the model's fc 100057 / 96789 / 103715 Hz against
-the transistors' 99872 / 96596 / 103510 Hz. The drawn core: DRC 0 errors, LVS match,
-38 920 um2 (core.toml). Every planted fault was caught: in tunella.toml ref_well_to_vdd (fc 85.60 kHz at tt),
+the transistors' 99874 / 96597 / 103511 Hz. The drawn core: DRC 0 errors, LVS match,
+38 920 um2 (core.toml). Every planted fault was caught: in tunella.toml ref_well_to_vdd (fc 85.61 kHz at tt),
 cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_bench); in
 core.toml layout_k_open (LVS) and startup_branch_open (reference_startup). The start-up
-ratio iref_ratio in core.toml: 1.0000217 / 1.0000131 / 1.0001020 (tt / slow_cold / fast_hot).
+ratio iref_ratio in core.toml: 1.0000164 / 1.0000156 / 1.0000634 (tt / slow_cold / fast_hot).
 
 Bench times in that run (wall, with up to 16 runs at once on 8 cores (core.toml and tunella.toml side by side), one thread each):
-corner 302 to 374 s, hd3 224 to 310 s, wakeup 218 to 239 s, spur 204 to 273 s, noise 133 to 144 s,
-stability 147 to 161 s, pdown 115 to 145 s, startup 328 to 373 s, supply 1312 s,
-clockstop 165 to 170 s, tempco 266 s, model 231 to 241 s, seq_flow 91 s. CI wall time: 2831 s (.ci/run's own count, 21:11:26 to 21:58:37), over the
-plan's 30 minutes (signoff/pending, ci-time). The CI run of 92f2257 (the commit after it, docs
-and one schematic comment only) passed the same way: SIGNOFF PASS on both, 2653 s.
+corner 171 to 215 s, hd3 160 to 208 s, wakeup 164 to 194 s, spur 167 to 201 s, noise 120 to 139 s,
+stability 114 to 135 s, pdown 124 to 155 s, startup 224 to 293 s, supply 1279 s,
+clockstop 111 to 135 s, tempco 177 s, model 157 to 194 s, seq_flow 115 s. CI wall time: 2259 s (.ci/run's own count), over the
+plan's 30 minutes (signoff/pending, ci-time): the supply deck started 721 s into tunella.toml's
+spec check, when its row came up, and ran 1279 s; every other run of that check had ended by
+about 1330 s. The runs before this commit took 2831 s (45aaa6a) and 2653 s (92f2257).
 
 ## Use
 

@@ -14,7 +14,7 @@ in reset and raises READY once the bias has settled, and drops READY whenever th
 stops or the reference is lost.
 
 Every figure below names the run that made it. The results table is from the CI run of commit
-45aaa6a (README, Results, where the run is described).
+fbbdf88 (README, Results, where the run is described).
 
 ## Pins
 
@@ -71,13 +71,13 @@ limit over the corners shown.
 | power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
 | active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
-| model agreement, fc error | <= 3 % | 0.185 | 0.200 | 0.198 | 2.800 | met |
-| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.355 | 1.383 | 1.456 | 3.544 | met |
-| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.305 | 1.363 | 1.297 | 3.637 | met |
+| model agreement, fc error | <= 3 % | 0.183 | 0.199 | 0.197 | 2.801 | met |
+| clockstop: READY low after the clock stops (project row) | <= 5 us | 1.352 | 1.389 | 1.456 | 3.544 | met |
+| clockstop: READY low after the reference is lost (project row) | <= 5 us | 1.304 | 1.355 | 1.297 | 3.645 | met |
 | clockstop: READY after recovery, margin (project row) | >= 0 us | 23.03 | 23.53 | 21.53 | 21.53 | met |
 | power-up glitches of RST_INT and READY (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.1 |  |  | 71.9 | met |
-| clock spur, zero input (stretch) | >= 55 dBc | 204.8 | 201.2 | 198.1 | 143.1 | met |
+| fc tempco, 0 / 27 / 70 C at tt (stretch) | <= 150 ppm/C | 78.0 |  |  | 72.0 | met |
+| clock spur, zero input (stretch) | >= 55 dBc | 200.6 | 194.9 | 195.9 | 139.9 | met |
 | clock spur, 5 mismatch samples, worst (project row, stretch) | >= 55 dBc | 117.7 dBc |  |  | 62.7 dB | met |
 | sequencer reset test (Icarus), failures | 0 | 0 |  |  |  | met |
 | sequencer bench around the model, failures | 0 | 0 |  |  |  | met |
@@ -122,15 +122,16 @@ common mode within 10 mV at 12.37 us, READY at 33.40 us); HD3 against amplitude 
 model's 1 ms records (`make model-linearity`: 70.6 / 58.6 / 46.5 / 30.8 / 20.5 dBc at 5 / 10 /
 20 / 50 / 100 mV peak) with the transistors' 48.02 dBc at 20 mV. These were run one or two at
 a time, each through `signoff sim`, before commit 1817dcd set reltol 1e-3 in the hd3, wakeup
-and noise decks and before 45aaa6a added the detectors' MIMs (the CI run of 45aaa6a gives the
-same tt figures to the digits shown here: 48.02 dBc, 33.40 us, 44.139 dB); one whole
+and noise decks and before 45aaa6a added the detectors' MIMs and fbbdf88 set chgtol 1e-14 in the decks that
+simulate the clocked reference (the CI run of fbbdf88 gives the same tt figures to the digits
+shown here: 48.02 dBc, 33.40 us, 44.139 dB; fc at tt 99.87 kHz); one whole
 `make plots` has not been run from start to end.
 
 ## Area
 
 | part | area | how it is known |
 |---|---|---|
-| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of 45aaa6a) |
+| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of fbbdf88) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
 | seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |

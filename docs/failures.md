@@ -287,7 +287,8 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
 - **The CI of 45aaa6a and 92f2257 still took 47 and 44 min** (fourth attempt at RV-7). The
   supply deck started at 1119 s, when its row came up, and ran 1246 s to the end of the spec
   check; about 30 corner decks took 280 to 310 s each with 16 runs on 8 cores. ngspice's own
-  account of the tt corner deck alone (reltol 1e-3, chgtol 1e-15, 20 ns step limit): 187 s,
+  account of the tt corner deck (reltol 1e-3, chgtol 1e-15, 20 ns step limit; five other runs
+  on the machine, as for the trials below, up to eight in all): 187 s,
   35,579 time points, 167,636 Newton iterations, 166 s of it loading the devices; a clock
   edge took about 30 points. Tried on that deck: chgtol 1e-14, 141 s with a 10 ns step limit
   (25,922 points, fc 99874.16 against 99872.07 Hz); trap, 119 s (fc 99868.95 Hz) but 3 stops
@@ -297,7 +298,9 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   or with the 10 ns limit. Fix: benches/tran_options.spice (reltol 1e-3, chgtol 1e-14) for the
   eight decks that simulate the clocked reference, each with a step limit of 10 ns (spur keeps
   its 2 ns): 230 starts of the corner decks and 150 of hd3, spur (tt and its 5 samples),
-  wakeup and clockstop at tt ran through. By signoff sim at tt, up to 13 runs on the machine:
+  wakeup and clockstop at tt ran through. The CI run of that commit (fbbdf88) passed with SIGNOFF PASS on
+  both configurations in 2259 s: corner decks 171 to 215 s, the spec check's other runs ended
+  by about 1330 s, the supply deck (started at 721 s) ran 1279 s and ended the check at 2003 s. By signoff sim at tt, up to 13 runs on the machine:
   hd3 48.016 dBc, spur 200.61 dBc and 117.67 dBc (mismatch worst), wakeup 33.401 us,
   clockstop 1.3517 / 1.3044 / 23.034 us, DR 44.139 dB, PM 60.162 deg; startup (core.toml)
   1.000016. The supply deck was left as it was: with reltol 1e-3, 3e-4 or 2e-4, chgtol 1e-14
@@ -307,7 +310,13 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   did not reach the running analysis (its option listing still read 1e-4); without its own
   options it took 1120 s against 1188 s (5.0217 and 5.0221 uA). Its cost is the routed logic
   as transistors: 53,161 points and 240,433 iterations for 50 us, 4.9 ms an iteration against
-  the corner deck's 1 ms.
+  the corner deck's 1 ms. Looking for the trigger (reltol 1e-3, first 3 us): seq_wake powered
+  from the always-on supply instead of VDDA ran through (a diagnostic only: seq_wake must sit
+  behind the header, RV-3); with it on VDDA the deck still stopped with its clock input tied
+  low, with the clock gate's input tied low, with RST_INT driven ideally, with the tie cell
+  replaced by a resistor, with four times the VDDA decoupling or the header's width, with an
+  RC filter in seq_wake's supply (1.16 to 1.63 us), and with EN high from the start (13 ns). With its
+  own options kept and chgtol 1e-14 or reltol 2e-4 added, it stopped at 2.24 and 3.24 us.
 
 ## Measurements
 
