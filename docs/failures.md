@@ -317,6 +317,8 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   replaced by a resistor, with four times the VDDA decoupling or the header's width, with an
   RC filter in seq_wake's supply (1.16 to 1.63 us), and with EN high from the start (13 ns). With its
   own options kept and chgtol 1e-14 or reltol 2e-4 added, it stopped at 2.24 and 3.24 us.
+  Split, with the flip-flops alone on the always-on supply it stopped at 2.24 us, with every
+  other cell there at 1.63 us: no single cell is the trigger.
 
 ## Measurements
 
