@@ -111,21 +111,20 @@ flow:
 Schematics: [core](core.png), [ref_scbeta](ref_scbeta.png), [bias_dist](bias_dist.png),
 [gm_cell](gm_cell.png).
 
-The runs behind the curves (`make plots`, benches/plots/plots.tcl; each gnuplot script names
-its run): the response from the model bench at each corner (its transistor tone gains as
-points: fc 99.87 / 96.60 / 103.51 kHz against the model's 100.09 / 96.77 / 103.73 kHz); fc
-against temperature from the corner deck at 0, 27 and 70 C (99.680 / 99.872 / 100.227 kHz,
-78.3 ppm/C); fc against load on the model at tt (101.24 kHz at 0 pF, 100.09 at 0.1 pF, 90.23 at
-1 pF: -10.9 %, design review DR-2); the noise bench at tt (87.745 uV rms, DR 44.139 dB) with
-the model's .noise beside it; the wakeup deck at tt (tails within 1 % at 9.37 us, output
-common mode within 10 mV at 12.37 us, READY at 33.40 us); HD3 against amplitude from the
-model's 1 ms records (`make model-linearity`: 70.6 / 58.6 / 46.5 / 30.8 / 20.5 dBc at 5 / 10 /
-20 / 50 / 100 mV peak) with the transistors' 48.02 dBc at 20 mV. These were run one or two at
-a time, each through `signoff sim`, before commit 1817dcd set reltol 1e-3 in the hd3, wakeup
-and noise decks and before 45aaa6a added the detectors' MIMs and fbbdf88 set chgtol 1e-14 in the decks that
-simulate the clocked reference (the CI run of fbbdf88 gives the same tt figures to the digits
-shown here: 48.02 dBc, 33.40 us, 44.139 dB; fc at tt 99.87 kHz); one whole
-`make plots` has not been run from start to end.
+The runs behind the curves: one whole `make plots` (benches/plots/plots.tcl; each gnuplot script
+names its run) on 2026-12-26 at commit f95afc3 (the decks and design of fbbdf88), one run at a
+time: the response from the model bench at each corner (its transistor tone gains as points:
+fc 99.87 / 96.60 / 103.51 kHz against the model's 100.09 / 96.77 / 103.73 kHz); fc against
+temperature from the corner deck at 0, 27 and 70 C (99.684 / 99.874 / 100.229 kHz, 78.0 ppm/C);
+fc against load on the model at tt (101.24 kHz at 0 pF, 100.09 at 0.1 pF, 90.23 at 1 pF:
+-10.9 %, design review DR-2); the noise bench at tt (87.745 uV rms, DR 44.139 dB) with the
+model's .noise beside it; the wakeup deck at tt (tails within 1 % at 9.37 us, output common
+mode within 10 mV at 12.37 us, READY at 33.40 us). HD3 against amplitude is from the model's
+1 ms records (`make model-linearity`: 70.6 / 58.6 / 46.5 / 30.8 / 20.5 dBc at 5 / 10 / 20 / 50
+/ 100 mV peak); that whole `make plots` found no hd3 bench figures in build/signoff/tunella and
+drew the model's curve alone, so the figure was drawn again (plots.tcl only=hd3) with the
+transistors' points at 20 mV from the CI run of 9d59468 (48.02 / 46.49 / 50.30 dBc at tt /
+slow_cold / fast_hot).
 
 ## Area
 
