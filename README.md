@@ -88,8 +88,9 @@ corner 171 to 215 s, hd3 160 to 208 s, wakeup 164 to 194 s, spur 167 to 201 s, n
 stability 114 to 135 s, pdown 124 to 155 s, startup 224 to 293 s, supply 1279 s,
 clockstop 111 to 135 s, tempco 177 s, model 157 to 194 s, seq_flow 115 s. CI wall time: 2259 s (.ci/run's own count), over the
 plan's 30 minutes (signoff/pending, ci-time): the supply deck started 721 s into tunella.toml's
-spec check, when its row came up, and ran 1279 s; every other run of that check had ended by
-about 1330 s. The runs before this commit took 2831 s (45aaa6a) and 2653 s (92f2257). The CI
+spec check, when its row came up, and ran 1279 s (in the run of 9d59468, with the same design
+and decks, every other run of that check had ended by 1368 s, and the supply deck ran 1260 s
+from 715 s). The runs before this commit took 2831 s (45aaa6a) and 2653 s (92f2257). The CI
 run of 9d59468 (this README's figures and comments on top of fbbdf88), in a fresh clone with an
 empty HOME, passed the same way: SIGNOFF PASS on both configurations, 2224 s; its 635 printed
 figures are those of fbbdf88's run but one, the flow's own wall time (111.7 against 113.6 s).

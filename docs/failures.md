@@ -298,12 +298,13 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   or with the 10 ns limit. Fix: benches/tran_options.spice (reltol 1e-3, chgtol 1e-14) for the
   eight decks that simulate the clocked reference, each with a step limit of 10 ns (spur keeps
   its 2 ns): 230 starts of the corner decks and 150 of hd3, spur (tt and its 5 samples),
-  wakeup and clockstop at tt ran through. The CI run of that commit (fbbdf88) passed with SIGNOFF PASS on
-  both configurations in 2259 s: corner decks 171 to 215 s, the spec check's other runs ended
-  by about 1330 s, the supply deck (started at 721 s) ran 1279 s and ended the check at 2003 s. By signoff sim at tt, up to 13 runs on the machine:
+  wakeup and clockstop at tt ran through. By signoff sim at tt, up to 13 runs on the machine:
   hd3 48.016 dBc, spur 200.61 dBc and 117.67 dBc (mismatch worst), wakeup 33.401 us,
   clockstop 1.3517 / 1.3044 / 23.034 us, DR 44.139 dB, PM 60.162 deg; startup (core.toml)
-  1.000016. The supply deck was left as it was: with reltol 1e-3, 3e-4 or 2e-4, chgtol 1e-14
+  1.000016. The CI run of that commit (fbbdf88) passed with SIGNOFF PASS on
+  both configurations in 2259 s: corner decks 171 to 215 s, the supply deck (started at 721 s)
+  ran 1279 s and ended the check at 2003 s; in the run of 9d59468 (same design and decks, 2224
+  s) the check's other runs had ended by 1368 s, the supply deck ran 1260 s from 715 s. The supply deck was left as it was: with reltol 1e-3, 3e-4 or 2e-4, chgtol 1e-14
   or 1e-13, trap, gmin 1e-11, first-order gear, a 5 or 20 ns step limit, inp tied to VCM by a
   V source or a 1 uV input, it stopped between 1.14 and 2.24 us ('trouble with node inp', at
   a clock edge while VCM was still at 0.03 V); `option reltol=1e-3` after a `stop` at 4 us

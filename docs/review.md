@@ -31,4 +31,4 @@ repairs it and the run that shows it. Figures: the CI run of fbbdf88 (README, Re
 | RV-4 fc's supply sensitivity | cascoded NMOS stacks (M3/M4 and the bias copy, 40/1 cascodes) in ref_scbeta and bias_dist; the tails follow their drains in the benches. Target +-5 % on the extracted core. | covered: fc 99.87 / 96.60 / 103.51 kHz on the extracted core (-3.28 / +3.64 % about tt), within +-5 %, in the CI run of fbbdf88 (README, Results) |
 | RV-5 VCM margin and size comments | the noise bench prints vcm_op_v at its operating point; the comments of gm_cell and bias_dist name no figure that a run does not give. | covered: VCM 0.459 / 0.511 / 0.415 V at tt / slow_cold / fast_hot against the 0.55 V bound (39 mV of margin at slow_cold), in the CI run of fbbdf88 (README, Results) |
 | RV-6 charge injection shown only with identical halves | the spur bench prints reset_step_mv (differential) and reset_step_cm_mv (common mode) at the release of RST_INT, for the nominal run and for each of the 5 fixed-seed mismatch samples of clock_spur_mismatch. | covered: release step 6.2e-9 mV differential and 0.014 mV common mode with identical halves (tt); 0.0021 to 0.301 mV differential and 0.012 to 0.016 mV common mode over the 5 mismatch samples, in the CI run of fbbdf88 (README, Results) |
-| RV-7 CI time | benches/tempco.tcl runs its three corner simulations side by side (three processes, one thread each); make test runs core.toml and tunella.toml side by side; the spur record is 70 us and the supply record 50 us; the decks that simulate the clocked reference take reltol 1e-3 and chgtol 1e-14 (four attempts, docs/failures.md). | partly: the CI run of fbbdf88 took 2259 s (38 min; 45aaa6a 2831 s, e1c8ba8 about 77 min), over the plan's 30 min. The supply deck (seq_wake's routed netlist as transistors, reltol 1e-4; every looser setting tried stopped at the power-up) started 721 s into the spec check, when its row came up, and ran 1279 s; every other run had ended by about 1330 s (signoff/pending, ci-time) |
+| RV-7 CI time | benches/tempco.tcl runs its three corner simulations side by side (three processes, one thread each); make test runs core.toml and tunella.toml side by side; the spur record is 70 us and the supply record 50 us; the decks that simulate the clocked reference take reltol 1e-3 and chgtol 1e-14 (four attempts, docs/failures.md). | partly: the CI run of fbbdf88 took 2259 s (38 min; 45aaa6a 2831 s, e1c8ba8 about 77 min), over the plan's 30 min. The supply deck (seq_wake's routed netlist as transistors, reltol 1e-4; every looser setting tried stopped at the power-up) started 721 s into the spec check, when its row came up, and ran 1279 s; in the run of 9d59468 (same design and decks, 2224 s) every other run had ended by 1368 s (signoff/pending, ci-time) |
