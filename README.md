@@ -93,7 +93,10 @@ and decks, every other run of that check had ended by 1368 s, and the supply dec
 from 715 s). The runs before this commit took 2831 s (45aaa6a) and 2653 s (92f2257). The CI
 run of 9d59468 (this README's figures and comments on top of fbbdf88), in a fresh clone with an
 empty HOME, passed the same way: SIGNOFF PASS on both configurations, 2224 s; its 635 printed
-figures are those of fbbdf88's run but one, the flow's own wall time (111.7 against 113.6 s).
+figures are those of fbbdf88's run but one, the flow's own wall time (111.7 against 113.6 s). So did the
+CI run of 4822de6 (docs and signoff/pending's text on top of 9d59468), also with an empty HOME:
+SIGNOFF PASS on both, 2178 s, the same figures but the flow's wall time; its supply deck ran
+1215 s from 710 s.
 
 ## Use
 
