@@ -9,6 +9,8 @@
 #   make flow     the sequencer through the OpenROAD flow, and its routed netlist's SPICE
 #   make model    the Verilog-A transconductor (OpenVAF) into build/gm_va.osdi
 #   make model-linearity, make model-spectrum   the model's long records (docs/model.md)
+#   make supply-full  the active supply current in one whole-macro transient, against the
+#                 CI bench's two parts (benches/supply_full.tcl; about 25 min)
 #   make plots    the datasheet's curves into docs/ (about half an hour)
 #   make layout-png, make flow-png, make sch-png   the layout and schematic pictures in docs/
 
@@ -80,6 +82,12 @@ sch-png:
 -include mk/model.mk
 -include mk/flow.mk
 -include mk/plots.mk
+
+# The whole-macro supply transient (seq_wake's routed netlist as transistors) beside the CI
+# bench's two parts; its figures go to build/supply_full/figures.txt and into docs/failures.md.
+supply-full: deps netlist layout seq model flow
+	tclsh benches/supply_full.tcl config=signoff/tunella.toml out=build/supply_full
+.PHONY: supply-full
 
 main: deps netlist layout seq model
 	@for b in $(MAIN_BENCHES); do \

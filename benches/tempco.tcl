@@ -12,23 +12,15 @@
 # non-zero exit and no coefficient.
 
 set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "error: tempco.tcl: $name is not set (run it through signoff)"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-
 lappend auto_path [file join $root meas lib]
 package require tunella::meas
 source [file join $root meas lib runs.tcl]
 namespace path ::tunella::meas
+require_env tempco.tcl {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
+set dir $env(SIGNOFF_DIR)
 
 set header [Slurp $env(SIGNOFF_HEADER)]
-set body [join [flatten_deck [file join $root benches corner.sp] $root] \n]
-# ngspice lowers the case of a path in sim_args: give Icarus a link in the run's folder
-set body [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $body {sim_args=["./seq_wake.vvp"]}]
+set deck [join [flatten_deck [file join $root benches corner.sp] $root] \n]
 
 # One folder and deck a temperature, then the three runs at once; each writes its exit
 # status beside its log.
@@ -37,8 +29,8 @@ set jobs {}
 foreach temp $temps {
     set run [file join $dir t$temp]
     file mkdir $run
-    file delete [file join $run seq_wake.vvp] [file join $run status]
-    file link -symbolic [file join $run seq_wake.vvp] [file join $root build seq_wake.vvp]
+    file delete [file join $run status]
+    set body [icarus_local $deck $run $root]
     if {![regsub -line {^\.temp .*$} $header ".temp $temp" text]} {
         puts stderr "error: tempco.tcl: the header sets no .temp"
         exit 1

@@ -1,5 +1,6 @@
 * Transient options of the decks that simulate the clocked reference (corner, hd3, spur,
-* wakeup, clockstop, noise, stability and startup); pdown and supply keep the run's options.
+* wakeup, clockstop, noise, stability, startup and supply_macro); pdown, supply_logic and
+* supply_full (seq_wake's routed netlist as transistors) keep the run's options.
 *
 * The run's options (signoff/tunella.toml [spice]) are gear, reltol 1e-4 and chgtol 1e-15. With
 * those a clock edge took about 80 time points and a corner deck about 500 s of one thread on

@@ -244,4 +244,21 @@ test cli-3.2 {figure: NaN and infinity are refused} -body {
          [error_of {figure c 2.0}]
 } -result {{figure a is 'NaN': not a finite number} {figure b is 'Inf': not a finite number} {} {figure c measured twice}}
 
+# ---- supply_total --------------------------------------------------------------------------
+
+test figures-9.1 {supply_total: the sum of the three parts} -body {
+    format %.5f [supply_total 4.49124 0.5241 0.0114 34.534 34.513]
+} -result 5.02674
+
+test figures-9.2 {supply_total: a part that is not a current drawn, or not a number} -body {
+    list [error_of {supply_total 4.49 0.0 0.01 34.5 34.5}] \
+         [error_of {supply_total 4.49 0.52 -0.001 34.5 34.5}] \
+         [error_of {supply_total 4.49 nan 0.01 34.5 34.5}]
+} -result {{the logic part, 0.0, is not a current drawn from the supply} {the clock_pin part, -0.001, is not a current drawn from the supply} {the logic figure 'nan' is not a finite number}}
+
+test figures-9.3 {supply_total: READY a clock period apart in the two runs} -body {
+    list [error_of {supply_total 4.49 0.52 0.01 34.534 34.013}] \
+         [format %.2f [supply_total 4.49 0.52 0.01 34.534 34.434]]
+} -result {{READY rises at 34.013 us in the logic's run against 34.534 us in the macro's: the logic's stand-in inputs do not wake it as the macro does} 5.02}
+
 cleanupTests

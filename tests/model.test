@@ -233,6 +233,42 @@ test runs-3.1 {read_figures: each name once, as a finite number} -body {
          [error_of {read_figures "a = 1e999\n" a}]
 } -result {{fc_hz 99222.4 q 0.7065} {no figure h0 in the output} {figure a printed 2 times} {figure a is 'nan': not a finite number} {figure a is '1e999': not a finite number}}
 
+test runs-4.1 {missing_cells: cells called and defined nowhere, once each, sorted} -body {
+    set netlist ".subckt seq_wake VDD VSS\nX_1_ a b VDD VSS sg13g2_inv_1\nX_2_ c d VDD VSS sg13g2_buf_2\nX_3_ e f VDD VSS sg13g2_inv_1\nXFILL VDD VSS sg13g2_fill_2\nxc1 a b cap_cmim w=1u l=1u\n.ends seq_wake\n"
+    list [missing_cells $netlist ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"] \
+         [missing_cells $netlist ".SUBCKT SG13G2_BUF_2 X A VDD VSS\n.subckt sg13g2_fill_2 VDD VSS\n.subckt sg13g2_inv_1 Y A VDD VSS\n"]
+} -result {{sg13g2_buf_2 sg13g2_fill_2} {}}
+
+test runs-4.2 {icarus_local: the vvp path made local, and a link to build/seq_wake.vvp} -body {
+    set d [file join [temporaryDirectory] icarus_local]
+    file delete -force $d
+    file mkdir [file join $d run] [file join $d proj build]
+    close [open [file join $d proj build seq_wake.vvp] w]
+    set text "a1 x y m\n.model m d_cosim (simulation=\"ivlng\" sim_args=\[\"$d/proj/build/seq_wake.vvp\"\] delay=20n)\n"
+    set out [icarus_local $text [file join $d run] [file join $d proj]]
+    set r [list [string match {*sim_args=\["./seq_wake.vvp"\]*} $out] \
+               [expr {[file readlink [file join $d run seq_wake.vvp]] eq [file join $d proj build seq_wake.vvp]}]]
+    # a second call replaces the link
+    icarus_local $text [file join $d run] [file join $d proj]
+    lappend r [file exists [file join $d run seq_wake.vvp]]
+    file delete -force $d
+    set r
+} -result {1 1 1}
+
+test runs-4.3 {require_env: one error line and exit 1 when a variable is missing} -body {
+    set script [file join [temporaryDirectory] require_env.tcl]
+    set f [open $script w]
+    puts $f "lappend auto_path [list [file join $::root meas lib]]"
+    puts $f "package require tunella::meas"
+    puts $f "source [list [file join $::root meas lib runs.tcl]]"
+    puts $f "::tunella::meas::require_env x.tcl {PATH TUNELLA_NO_SUCH_VARIABLE}"
+    puts $f "puts reached"
+    close $f
+    set code [catch {exec [info nameofexecutable] $script} out]
+    file delete $script
+    list $code $out
+} -result {1 {error: x.tcl: TUNELLA_NO_SUCH_VARIABLE is not set (run it through signoff)}}
+
 # ---- itail.tcl ---------------------------------------------------------------------------
 
 test itail-1.1 {the settled tail current, VCM and TAIL} -body {

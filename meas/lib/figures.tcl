@@ -395,3 +395,30 @@ proc ::tunella::meas::tempco {values span} {
     set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     return [expr {$spread / ($mean * $span) * 1e6}]
 }
+
+# ---- active supply current ------------------------------------------------------------
+
+# supply_total macro logic clock_pin ready_macro ready_logic -> the macro's active supply
+# current as the sum of its measured parts (benches/supply.tcl): the macro with seq_wake
+# behavioural, seq_wake's own supply, and the current into seq_wake's clock input. Each part
+# must be a current drawn (above zero), and READY must rise in the two runs within a quarter
+# of a clock period of each other (0.125 us, in the unit of the two times, us): otherwise the
+# logic's stand-in inputs no longer wake it as the macro does.
+proc ::tunella::meas::supply_total {macro logic clock_pin ready_macro ready_logic} {
+    foreach {name value} [list macro $macro logic $logic clock_pin $clock_pin \
+            ready_macro $ready_macro ready_logic $ready_logic] {
+        if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
+            error "the $name figure '$value' is not a finite number"
+        }
+    }
+    foreach {name value} [list macro $macro logic $logic clock_pin $clock_pin] {
+        if {!($value > 0)} {
+            error "the $name part, $value, is not a current drawn from the supply"
+        }
+    }
+    if {abs($ready_macro - $ready_logic) > 0.125} {
+        error "READY rises at $ready_logic us in the logic's run against $ready_macro us in\
+                the macro's: the logic's stand-in inputs do not wake it as the macro does"
+    }
+    return [expr {$macro + $logic + $clock_pin}]
+}

@@ -8,6 +8,9 @@
 #   read_figures   the figures "name = number" that a measurement script printed
 #   run_measure    a script of meas/ run on a record, its figures read
 #   summary_figure a figure of the summary line that `signoff sim` prints
+#   missing_cells  the subcircuits that a netlist calls and that no file at hand defines
+#   require_env    the environment that signoff gives a command bench
+#   icarus_local   a deck's d_cosim run from a link to seq_wake.vvp in the run's folder
 
 namespace eval ::tunella::meas {}
 
@@ -138,4 +141,46 @@ proc ::tunella::meas::summary_figure {text name} {
         error "signoff sim printed no figure $name"
     }
     return $value
+}
+
+# missing_cells netlist cells -> the subcircuits that the text NETLIST instantiates (its X
+# lines' last word) and that neither it nor the text CELLS defines (.subckt), sorted once
+# each: what a deck that includes both would lack.
+proc ::tunella::meas::missing_cells {netlist cells} {
+    set defined {}
+    foreach line [split "$netlist\n$cells" \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            dict set defined [string tolower $name] 1
+        }
+    }
+    set missing {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*x\S*\s.*\s(\S+)\s*$} $line -> name]
+            && ![string match *=* $name]
+            && ![dict exists $defined [string tolower $name]]} {
+            dict set missing $name 1
+        }
+    }
+    return [lsort [dict keys $missing]]
+}
+
+# require_env script names: each environment variable of NAMES is set, as signoff sets them for
+# a command bench; else one error line that names SCRIPT, and exit 1.
+proc ::tunella::meas::require_env {script names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            puts stderr "error: $script: $name is not set (run it through signoff)"
+            exit 1
+        }
+    }
+}
+
+# icarus_local text folder root -> TEXT with d_cosim's path to ROOT/build/seq_wake.vvp made
+# ./seq_wake.vvp, and a link of that name to it made in FOLDER: ngspice lowers the case of a
+# path in sim_args.
+proc ::tunella::meas::icarus_local {text folder root} {
+    set link [file join $folder seq_wake.vvp]
+    file delete $link
+    file link -symbolic $link [file join $root build seq_wake.vvp]
+    return [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $text {sim_args=["./seq_wake.vvp"]}]
 }

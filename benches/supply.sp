@@ -1,31 +1,0 @@
-* supply: active supply current of the whole macro, seq_wake at transistor level
-*
-* Power-up as in benches/macro.spice, zero input, with seq_wake as the routed netlist of the
-* OpenROAD flow on the kit's cells (build/seq_wake_routed.spice: the synthesised cells, the
-* clock tree, port and hold buffers, and fill) so that the logic's current is counted
-* (design review DR-3). idd_ua is the mean supply current over the 10 us (20 clock periods)
-* that start 2 us after READY rises, the clock running; READY rises near 34 us, the record
-* ends at 50 us (it took 65 us, over 20 us from 10 us after READY, and 33 min at tt with
-* other runs on the machine: docs/failures.md).
-
-* Before ref_scbeta's start-up switches were slowed, a Newton step at a clock edge met NaN
-* and stopped this run on 'timestep too small' (docs/failures.md).
-* The options with which this deck ran through: second-order gear at most, a 10 ns step
-* limit, abstol 10 fA, vntol 0.1 uV and a 1 Tohm shunt on every node (1 pA per volt,
-* nothing against microamperes).
-.option maxord=2 abstol=1e-14 vntol=1e-7 rshunt=1e12
-
-.include macro.spice
-.include ../build/seq_wake_routed.spice
-vvd vdiff 0 0
-
-.control
-save i(vvdd) v(ready)
-tran 5n 50u 0 10n
-meas tran t_ready when v(ready)=0.6 rise=1
-let t_from = t_ready + 2u
-let t_to = t_ready + 12u
-meas tran idd_avg avg i(vvdd) from=$&t_from to=$&t_to
-let idd_ua = -idd_avg*1e6
-print idd_ua
-.endc

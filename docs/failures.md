@@ -320,6 +320,37 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   own options kept and chgtol 1e-14 or reltol 2e-4 added, it stopped at 2.24 and 3.24 us.
   Split, with the flip-flops alone on the always-on supply it stopped at 2.24 us, with every
   other cell there at 1.63 us: no single cell is the trigger.
+- **The supply deck still held the CI over 30 min** (fifth attempt at RV-7). Looking for the
+  trigger again (first 1.3 to 6 us of the deck at tt, reltol 1e-3 and chgtol 1e-14): it stopped
+  at 1.14 us without the core and the filter too, and with every cell of seq_wake removed but one
+  flip-flop; with seq_wake removed it ran through. With a preloaded hook on the kit's PSP model
+  (its OSDI eval, checking each result for NaN; scratch only, not in the project) the first NaN
+  of a stopped run came from a device whose Newton iterate had its drain at -37 MV and its gate
+  at -2 kV, at a clock edge: ngspice limits no step of these devices in a transient (its node
+  damping acts on operating points only), and a step that runs away gives NaN, after which
+  every smaller step does too. Such stops follow the kit's cells at transistor level, not one
+  cell or node: seq_wake's routed netlist alone on an ideal supply, its clock through a copy of
+  the clock gate, stopped in its first 10 us in every one of 8 starts at reltol 1e-3 (supply
+  moved by k x 1e-9); at reltol 1e-4 with this deck's options 2 of 8 stopped by 10 us; with a
+  smooth (tanh) clock all 8 stopped by 4.3 us; with the shunt alone (no abstol, vntol or maxord)
+  8 of 8 ran 12 us but the unmoved start stopped at 20.5 us. A given netlist and deck stop or run
+  through the same way every time; another round-off can change that. The whole-macro deck at
+  tt (50 us, by hand from the CI run's deck of 52bd5d1, alone) took 1120 s: 53,161 points and
+  17,967 rejected, 1021 s of 1119 s loading the devices; 5.0221 uA over its window, 5.0218 uA
+  over the 5 us from 1 us after READY (the current settles within 1 us of READY: each 1 us
+  from there to 15 us read 5.0183 to 5.0213 uA).
+  Fix: the supply bench measures the current in two parts side by side (benches/supply.tcl): the
+  macro with seq_wake in d_cosim, with the corner deck's options (benches/supply_macro.sp, 48 s
+  alone at tt), and seq_wake's routed netlist alone at transistor level on its own metered
+  supply with this deck's options (benches/supply_logic.sp: the macro's clock through a copy of
+  the clock gate, whose own current an unloaded copy takes off, EN, and BIAS_OK 0.5 us after
+  EN; 6 min at tt), each averaged over the 5 us (10 clock periods) from 1 us after its READY;
+  the two READY times must agree within a quarter period. By signoff sim at tt: 4.4912 +
+  0.52946 + 0.0060 (clock input) = 5.0267 uA in 392 s, against the whole-macro deck's 5.0218 uA
+  (+0.10 %; the logic's run is at VDD, 3.3 mV above VDDA). The whole-macro deck stays as
+  benches/supply_full.sp, run with the bench by make supply-full. The logic's run can still
+  stop in the same way after a change to seq_wake or the flow (not seen in the runs above at
+  tt; signoff fails the row if it does).
 
 ## Measurements
 
