@@ -31,7 +31,7 @@ kit's device generators, and its extraction), `spice/` (biquad and the top level
 hand-written SPICE), `rtl/seq_wake.sv` (the wake-up sequencer), `flow/` (its synthesis onto
 sg13g2_stdcell, the stock OpenROAD flow and the netlists' SPICE), `model/` (the Verilog-A
 transconductor, the model biquad and its long records), `benches/` (ngspice decks and the
-command benches: tempco, model, seq_reset, seq_bench; the plots' decks), `meas/` (the
+command benches: supply, tempco, model, seq_reset, seq_bench; the plots' decks), `meas/` (the
 measurements in Tcl), `tests/` (tcltest, its generated cases and the planted faults),
 `signoff/` (the sign-off configurations, the locked limits and the open items), `docs/`
 (datasheet, model records, review table, design failures, pictures). The plan is
@@ -39,13 +39,17 @@ architecture.md and the statement of work is specification.md, beside the projec
 
 ## Results
 
-From the whole CI run of commit fbbdf88 on 2026-12-26: `bash .ci/run` in a fresh clone, its HOME
-holding only the tool state (.klayout, .xschem, .local) that the run before had left, which ran `make test` (tcltest 224 of 224 passed; signoff run signoff/core.toml: SIGNOFF PASS, its faults 2 of 2 caught; signoff run signoff/tunella.toml: SIGNOFF PASS, spec 19 of 19 items met, its faults 3 of 3 caught). Every bench
-simulates the drawn core's extracted netlist (layout/core.tcl, capacitance only) with the
-filter and the always-on gates as schematics; pdown and supply simulate seq_wake's routed
-netlist from the OpenROAD flow as the kit's transistors. Corners: tt (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C, wcs passives), fast_hot (ff, 1.32 V, 70 C, bcs passives). The
-margin is the least distance to the limit over the corners shown.
+From the whole CI run of commit e99642d on 2026-12-26: `bash .ci/run` in a fresh clone with an
+empty HOME, which ran `make test` (tcltest 230 of 230 passed; signoff run signoff/core.toml:
+SIGNOFF PASS, its faults 2 of 2 caught; signoff run signoff/tunella.toml: SIGNOFF PASS, spec 19
+of 19 items met, its faults 3 of 3 caught). Every bench simulates the drawn core's extracted
+netlist (layout/core.tcl, capacitance only) with the filter and the always-on gates as
+schematics; pdown simulates seq_wake's routed netlist from the OpenROAD flow as the kit's
+transistors in the whole macro, and supply adds the current of that netlist, simulated alone
+at transistor level from the macro's clock and enable, to the macro's with seq_wake in d_cosim
+(benches/supply.tcl; make supply-full's whole-macro transient reads 0.093 % less, docs/failures.md).
+Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives), fast_hot (ff, 1.32 V,
+70 C, bcs passives). The margin is the least distance to the limit over the corners shown.
 
 | row | limit | tt | slow_cold | fast_hot | margin | status |
 |---|---|---|---|---|---|---|
@@ -56,7 +60,7 @@ margin is the least distance to the limit over the corners shown.
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
 | wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
 | power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
-| active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
+| active supply current | <= 10 uA | 5.027 |  |  | 4.973 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
 | model agreement, fc error | <= 3 % | 0.183 | 0.199 | 0.197 | 2.801 | met |
 | clockstop: READY low after the clock stops (project row) | <= 5 us | 1.352 | 1.389 | 1.456 | 3.544 | met |
@@ -83,20 +87,18 @@ cmfb_polarity (-180 deg at every corner) and seq_short_count (7 failures of seq_
 core.toml layout_k_open (LVS) and startup_branch_open (reference_startup). The start-up
 ratio iref_ratio in core.toml: 1.0000164 / 1.0000156 / 1.0000634 (tt / slow_cold / fast_hot).
 
-Bench times in that run (wall, with up to 16 runs at once on 8 cores (core.toml and tunella.toml side by side), one thread each):
-corner 171 to 215 s, hd3 160 to 208 s, wakeup 164 to 194 s, spur 167 to 201 s, noise 120 to 139 s,
-stability 114 to 135 s, pdown 124 to 155 s, startup 224 to 293 s, supply 1279 s,
-clockstop 111 to 135 s, tempco 177 s, model 157 to 194 s, seq_flow 115 s. CI wall time: 2259 s (.ci/run's own count), over the
-plan's 30 minutes (signoff/pending, ci-time): the supply deck started 721 s into tunella.toml's
-spec check, when its row came up, and ran 1279 s (in the run of 9d59468, with the same design
-and decks, every other run of that check had ended by 1368 s, and the supply deck ran 1260 s
-from 715 s). The runs before this commit took 2831 s (45aaa6a) and 2653 s (92f2257). The CI
-run of 9d59468 (this README's figures and comments on top of fbbdf88), in a fresh clone with an
-empty HOME, passed the same way: SIGNOFF PASS on both configurations, 2224 s; its 635 printed
-figures are those of fbbdf88's run but one, the flow's own wall time (111.7 against 113.6 s). So did the
-CI run of 4822de6 (docs and signoff/pending's text on top of 9d59468), also with an empty HOME:
-SIGNOFF PASS on both, 2178 s, the same figures but the flow's wall time; its supply deck ran
-1215 s from 710 s.
+Bench times in that run (wall; core.toml and tunella.toml side by side on 8 cores, up to 8
+runs of the one and 3 of the other at once, the supply, tempco and model benches running two or
+three ngspice processes each, one thread a process): corner 168 to 205 s, hd3 159 to 194 s, wakeup 154
+to 190 s, spur 152 to 187 s, noise 116 to 146 s, stability 99 to 131 s, pdown 130 to 162 s,
+startup 210 to 283 s, supply 554 s (its two runs side by side), clockstop 105 to 121 s, tempco
+179 s, model 156 to 176 s, seq_flow 114 s. tunella.toml's spec check took 1369 s (the supply
+bench ran from 718 to 1272 s; the clockstop runs ended it) and its faults 172 s; core.toml's
+spec 352 s and faults 365 s. CI wall time: 1622 s (.ci/run's own count), within the plan's 30
+minutes. Its 640 printed figures are those of the CI run of 52bd5d1, the commit before, but the
+supply bench's (5.0267 uA against the whole-macro deck's 5.02214 uA over that deck's own window)
+and the flow's own wall time; that run took 2202 s, the best before it 2178 s (4822de6) and
+2259 s (fbbdf88, whose figures this README gave until now).
 
 ## Use
 
@@ -108,8 +110,10 @@ Two commands, from a fresh clone:
     make test     # tcltest, then signoff run on each configuration in signoff/ (core.toml
                   # and tunella.toml, side by side), then the open items (signoff/pending)
 
-Longer records, not in CI, with their results in docs/model.md and the datasheet:
-`make model-linearity` and `make model-spectrum` (on the model), `make plots` (the
+Longer records, not in CI, with their results in docs/model.md, docs/failures.md and the
+datasheet: `make model-linearity` and `make model-spectrum` (on the model), `make
+supply-full` (the active supply current in one whole-macro transient with seq_wake's routed
+netlist as transistors, beside the CI bench's two parts; about 25 min), `make plots` (the
 datasheet's curves, about half an hour), `make layout-png` and `make flow-png` (layout
 pictures), `make sch-png` (schematic pictures, with ImageMagick's convert).
 

@@ -14,7 +14,8 @@ in reset and raises READY once the bias has settled, and drops READY whenever th
 stops or the reference is lost.
 
 Every figure below names the run that made it. The results table is from the CI run of commit
-fbbdf88 (README, Results, where the run is described).
+e99642d (README, Results, where the run is described); its figures but the active supply
+current are those of the CI runs of fbbdf88 and 52bd5d1 too.
 
 ## Pins
 
@@ -57,8 +58,11 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
 ## Results
 
-Extracted core; seq_wake's routed netlist in pdown and supply; margin = least distance to the
-limit over the corners shown.
+Extracted core; seq_wake's routed netlist as transistors in pdown (in the whole macro) and in
+the active supply current (simulated alone from the macro's clock and enable, its current added
+to the macro's with seq_wake in d_cosim; the whole macro in one transient, make supply-full,
+reads 5.022 uA at tt, 0.093 % less); margin = least distance to the limit over the corners
+shown.
 
 | row | limit | tt | slow_cold | fast_hot | margin | status |
 |---|---|---|---|---|---|---|
@@ -69,7 +73,7 @@ limit over the corners shown.
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.14 | 44.85 | 43.21 | 5.21 | met |
 | wake-up | <= 60 us | 33.40 | 34.40 | 32.90 | 25.60 | met |
 | power-down current (routed seq_wake) | <= 200 nA | 0.456 | 0.0222 | 13.5 | 187 | met |
-| active supply current | <= 10 uA | 5.022 |  |  | 4.978 | met |
+| active supply current | <= 10 uA | 5.027 |  |  | 4.973 | met |
 | CMFB phase margin, least loop | >= 45 deg | 60.2 | 62.0 | 57.4 | 12.4 | met |
 | model agreement, fc error | <= 3 % | 0.183 | 0.199 | 0.197 | 2.801 | met |
 | clockstop: READY low after the clock stops (project row) | <= 5 us | 1.352 | 1.389 | 1.456 | 3.544 | met |
@@ -130,7 +134,7 @@ slow_cold / fast_hot).
 
 | part | area | how it is known |
 |---|---|---|
-| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI run of fbbdf88) |
+| core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI runs of fbbdf88 and e99642d) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
 | seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |

@@ -330,27 +330,37 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   damping acts on operating points only), and a step that runs away gives NaN, after which
   every smaller step does too. Such stops follow the kit's cells at transistor level, not one
   cell or node: seq_wake's routed netlist alone on an ideal supply, its clock through a copy of
-  the clock gate, stopped in its first 10 us in every one of 8 starts at reltol 1e-3 (supply
-  moved by k x 1e-9); at reltol 1e-4 with this deck's options 2 of 8 stopped by 10 us; with a
-  smooth (tanh) clock all 8 stopped by 4.3 us; with the shunt alone (no abstol, vntol or maxord)
-  8 of 8 ran 12 us but the unmoved start stopped at 20.5 us. A given netlist and deck stop or run
-  through the same way every time; another round-off can change that. The whole-macro deck at
+  the clock gate, stopped in its first 10 us in every one of 8 starts at reltol 1e-3 (the
+  shunt alone, chgtol 1e-15 or 1e-14; supply moved by k x 1e-9); at reltol 1e-4 with this deck's options 5 of 8 stopped (7.5 to 26 us) and
+  3 ran the 41.5 us through (0.53546 to 0.53548 uA); with gmin 1e-11 as well 3 had stopped by
+  10 us when the trial was cut; with a smooth (tanh) clock all 8 stopped by 4.3 us; with the
+  shunt alone (no abstol, vntol or maxord) 8 of 8 ran 12 us but the unmoved start stopped at
+  20.5 us. A given netlist and deck stop or run through the same way every time; another
+  round-off can change that. The whole-macro deck at
   tt (50 us, by hand from the CI run's deck of 52bd5d1, alone) took 1120 s: 53,161 points and
-  17,967 rejected, 1021 s of 1119 s loading the devices; 5.0221 uA over its window, 5.0218 uA
-  over the 5 us from 1 us after READY (the current settles within 1 us of READY: each 1 us
-  from there to 15 us read 5.0183 to 5.0213 uA).
+  17,967 rejected, 1021 s of 1119 s loading the devices; 5.0221 uA over its window. The current
+  settles within 1 us of READY: read from that run's record, each 1 us from there to 15 us
+  averaged 5.0183 to 5.0213 uA.
   Fix: the supply bench measures the current in two parts side by side (benches/supply.tcl): the
-  macro with seq_wake in d_cosim, with the corner deck's options (benches/supply_macro.sp, 48 s
-  alone at tt), and seq_wake's routed netlist alone at transistor level on its own metered
-  supply with this deck's options (benches/supply_logic.sp: the macro's clock through a copy of
-  the clock gate, whose own current an unloaded copy takes off, EN, and BIAS_OK 0.5 us after
-  EN; 6 min at tt), each averaged over the 5 us (10 clock periods) from 1 us after its READY;
-  the two READY times must agree within a quarter period. By signoff sim at tt: 4.4912 +
-  0.52946 + 0.0060 (clock input) = 5.0267 uA in 392 s, against the whole-macro deck's 5.0218 uA
-  (+0.10 %; the logic's run is at VDD, 3.3 mV above VDDA). The whole-macro deck stays as
-  benches/supply_full.sp, run with the bench by make supply-full. The logic's run can still
-  stop in the same way after a change to seq_wake or the flow (not seen in the runs above at
-  tt; signoff fails the row if it does).
+  macro with seq_wake in d_cosim, with the corner deck's options (benches/supply_macro.sp; a
+  scratch copy took 48 s alone at tt), and seq_wake's routed netlist alone at transistor level
+  on its own metered supply with this deck's options (benches/supply_logic.sp: the macro's clock
+  through a copy of the clock gate, whose own current an unloaded copy takes off, EN, and
+  BIAS_OK 0.5 us after EN; a scratch copy took 355 s alone at tt), each averaged over the 5 us
+  (10 clock periods) from 1 us after its READY (the plan's window is the 20 us from 10 us
+  after READY; the current is flat from 1 us after READY, above); the two READY times must
+  agree within a quarter period. By signoff sim at tt: 4.4912 +
+  0.52946 + 0.0060 (clock input) = 5.0267 uA in 392 s. The whole-macro deck stays as
+  benches/supply_full.sp, which make supply-full runs after the bench: with the decks of
+  e99642d, alone at tt, 25.5 min in all, idd_full_ua 5.02205 uA over the same window (5.02214
+  over the old one), READY at 34.513 us (34.534 us in the macro's run, d_cosim's 20 ns output
+  delay), and the two parts' sum 0.093 % above it (the logic's run is at VDD, 3.3 mV above
+  VDDA). The CI run of e99642d passed (SIGNOFF PASS on both configurations) in 1622 s against
+  2202 s for the commit before: the supply bench ran 554 s from 718 s (its macro run 81 s), and
+  the spec check's last runs (clockstop) ended it at 1369 s; every other figure was that of the
+  run before. The logic's run, as the whole-macro deck before it, runs through the same way
+  every time, but a change to seq_wake or the flow can make it stop as the moved starts above
+  did; the row then fails.
 
 ## Measurements
 
