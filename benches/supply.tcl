@@ -49,11 +49,10 @@ if {[llength $missing]} {
 }
 
 set header [Slurp $env(SIGNOFF_HEADER)]
-set jobs {}
+set runs {}
 foreach part {macro logic} {
     set run [file join $dir $part]
     file mkdir $run
-    file delete [file join $run status]
     set body [join [flatten_deck [file join $root benches supply_$part.sp] $root] \n]
     if {$part eq "macro"} {
         set body [icarus_local $body $run $root]
@@ -62,28 +61,19 @@ foreach part {macro logic} {
     puts -nonewline $f [deck_text "supply_$part.sp for the supply bench" $header \
         $env(SIGNOFF_NETLIST) {} [split $body \n]]
     close $f
-    lappend jobs "(cd '$run' && ngspice -b supply_$part.sp > run.log 2>&1; echo \$? > status) &"
+    lappend runs [list $run supply_$part.sp]
 }
-exec sh -c "[join $jobs { }] wait"
+if {[catch {run_ngspice_side_by_side $runs} texts]} {
+    fail $texts
+}
 
 set figs {}
-foreach {part names} {
-    macro {idd_macro_ua t_ready_us vdda_v}
-    logic {idd_logic_ua idd_clock_pin_ua t_ready_us}
+foreach part {macro logic} text $texts names {
+    {idd_macro_ua t_ready_us vdda_v}
+    {idd_logic_ua idd_clock_pin_ua t_ready_us}
 } {
-    set run [file join $dir $part]
-    set log [file join $run run.log]
-    if {![file exists [file join $run status]]} {
-        fail "the $part run left no exit status; see $log"
-    }
-    set text [Slurp $log]
-    set code [string trim [Slurp [file join $run status]]]
-    set bad [log_errors $text]
-    if {$code != 0 || [llength $bad]} {
-        fail "ngspice, $part part: [expr {$code != 0 ? "exit $code" : [lindex $bad 0]}]; see $log"
-    }
     if {[catch {read_figures $text $names} got]} {
-        fail "the $part part: $got; see $log"
+        fail "the $part part: $got; see [file join $dir $part run.log]"
     }
     dict set figs $part $got
 }

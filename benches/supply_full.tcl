@@ -18,31 +18,24 @@ package require tunella::meas
 source [file join $root meas lib runs.tcl]
 namespace path ::tunella::meas
 
-set config signoff/tunella.toml
-set out build/supply_full
-foreach arg $argv {
-    if {![regexp {^(config|out)=(.+)$} $arg -> key value]} {
-        puts stderr "error: supply_full.tcl: unknown argument '$arg' (config=, out=)"
-        exit 1
-    }
-    set $key $value
-}
-
 proc fail {text} {
     puts stderr "error: supply_full.tcl: $text"
     exit 1
 }
 
-puts "== signoff sim $config supply --corner tt"
-if {[catch {exec signoff sim $config supply --corner tt --samples 0 2>@1} text]} {
-    puts $text
-    fail "signoff sim supply failed"
+if {[catch {parse_args $argv {} {config signoff/tunella.toml out build/supply_full}} arg]} {
+    fail $arg
 }
-puts $text
+set config [dict get $arg config]
+set out [dict get $arg out]
+
+if {[catch {signoff_sim $root $config supply} got]} {
+    fail $got
+}
+lassign $got top text
 if {[catch {summary_figure $text idd_ua} idd] || [catch {summary_figure $text t_ready_us} t_ready]} {
     fail "the supply bench printed no idd_ua or t_ready_us"
 }
-set top [file join $root build signoff [file rootname [file tail $config]].sim.supply]
 set sim [file join $top spec supply tt]
 foreach path [list [file join $sim header.spice] [file join $sim cells.spice] [file join $top spice .spiceinit]] {
     if {![file readable $path]} {

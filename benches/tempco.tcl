@@ -22,14 +22,12 @@ set dir $env(SIGNOFF_DIR)
 set header [Slurp $env(SIGNOFF_HEADER)]
 set deck [join [flatten_deck [file join $root benches corner.sp] $root] \n]
 
-# One folder and deck a temperature, then the three runs at once; each writes its exit
-# status beside its log.
+# One folder and deck a temperature, then the three runs at once.
 set temps {0 27 70}
-set jobs {}
+set runs {}
 foreach temp $temps {
     set run [file join $dir t$temp]
     file mkdir $run
-    file delete [file join $run status]
     set body [icarus_local $deck $run $root]
     if {![regsub -line {^\.temp .*$} $header ".temp $temp" text]} {
         puts stderr "error: tempco.tcl: the header sets no .temp"
@@ -38,25 +36,16 @@ foreach temp $temps {
     set f [open [file join $run corner.sp] w]
     puts $f "* corner at $temp C for the tempco bench\n$text.include $env(SIGNOFF_NETLIST)\n$body\n.end"
     close $f
-    lappend jobs "(cd '$run' && ngspice -b corner.sp > run.log 2>&1; echo \$? > status) &"
+    lappend runs [list $run corner.sp]
 }
-exec sh -c "[join $jobs { }] wait"
+if {[catch {run_ngspice_side_by_side $runs} message]} {
+    puts stderr "error: tempco.tcl: $message"
+    exit 1
+}
 
 set fcs {}
 foreach temp $temps {
     set run [file join $dir t$temp]
-    set log [file join $run run.log]
-    if {![file exists [file join $run status]]} {
-        puts stderr "error: tempco.tcl: the run at $temp C left no exit status; see $log"
-        exit 1
-    }
-    set text [Slurp $log]
-    set code [string trim [Slurp [file join $run status]]]
-    set bad [log_errors $text]
-    if {$code != 0 || [llength $bad]} {
-        puts stderr "error: tempco.tcl: ngspice at $temp C: [expr {$code != 0 ? "exit $code" : [lindex $bad 0]}]; see $log"
-        exit 1
-    }
     set code [catch {exec tclsh [file join $root meas corner.tcl] raw=[file join $run corner.raw] \
         inp=inp inn=inn outp=outp outn=outn ready=ready 2>@1} out]
     if {$code || ![regexp -line {^fc_hz = (\S+)$} $out -> fc]} {

@@ -35,23 +35,6 @@ proc spit {path text} {
     close $f
 }
 
-# signoff sim CONFIG BENCH at tt, its summary printed; returns {folder summary}, the folder
-# of its runs being build/signoff/NAME.sim.BENCH.
-proc signoff_sim {bench} {
-    global config root
-    puts "== signoff sim $config $bench --corner tt"
-    if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} text]} {
-        puts $text
-        error "signoff sim $bench failed"
-    }
-    puts $text
-    set folder [file join $root build signoff [file rootname [file tail $config]].sim.$bench]
-    if {![file isdirectory $folder]} {
-        error "signoff sim left no folder $folder"
-    }
-    return [list $folder $text]
-}
-
 # Writes model/DECK with the header, the parameters and extra lines into OUT/NAME, runs it;
 # returns the folder.
 proc run_model {name deck params {extra {}}} {
@@ -72,7 +55,7 @@ proc gnuplot {script} {
 }
 
 proc linearity {params} {
-    global root out png
+    global root out png config
     set trans {inp=inp inn=inn outp=outp outn=outn ready=ready}
     set window {window=1e-3 settle=20e-6 dt=20e-9}
     set table "# amplitude_mv hd3_dbc h1_mv im3_dbc im3_lo_uv im3_hi_uv (model/records.tcl linearity)\n"
@@ -94,7 +77,7 @@ proc linearity {params} {
     set data [file join $out linearity.txt]
     spit $data $table
     # the transistors' HD3 at the hd3 bench's 20 mV, and the row's limit there
-    lassign [signoff_sim hd3] hsim htext
+    lassign [signoff_sim $root $config hd3] hsim htext
     set thd3 [summary_figure $htext hd3_dbc]
     puts "transistor_hd3_dbc_20mv = $thd3"
     set marks [file join $out linearity_marks.txt]
@@ -124,7 +107,7 @@ proc onoise_table {path} {
 }
 
 proc spectrum {params} {
-    global root out png
+    global root out png config
     # the seeded noise: one PWL current across node 1 (three cells' I1 - I2 / 2 each) and one
     # across the output (one cell's), at 0.25 us steps over the 16.5 ms record
     set dt 0.25e-6
@@ -151,7 +134,7 @@ proc spectrum {params} {
                 ac=$ac {*}$nodes]
 
     # the transistors' .noise (the noise bench) at tt
-    lassign [signoff_sim noise] nsim ntext
+    lassign [signoff_sim $root $config noise] nsim ntext
     set tdr [summary_figure $ntext dr_db]
     set tvn [summary_figure $ntext vn_uvrms]
 
@@ -206,7 +189,7 @@ if {[catch {
     file mkdir $out
 
     # the model's parameters at tt, from the model bench
-    lassign [signoff_sim model] sim text
+    lassign [signoff_sim $root $config model] sim text
     set run [file join $sim spec model tt]
     set fig [read_figures [Slurp [file join $run command.log]] {itail_ua vcm_v n go_ns cin_ff cout_ff
         fp_mhz in_parthz fnc_hz fc_model_hz fc_transistor_hz fc_error_pct}]

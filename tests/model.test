@@ -269,6 +269,26 @@ test runs-4.3 {require_env: one error line and exit 1 when a variable is missing
     list $code $out
 } -result {1 {error: x.tcl: TUNELLA_NO_SUCH_VARIABLE is not set (run it through signoff)}}
 
+test runs-4.4 {run_ngspice_side_by_side: two decks at once, their logs in order; a failed one named} -body {
+    set d [file join [temporaryDirectory] side_by_side]
+    file delete -force $d
+    foreach {name value} {a 1 b 2 c 3} {
+        file mkdir [file join $d $name]
+        set f [open [file join $d $name $name.sp] w]
+        puts $f "* $name\nv1 1 0 $value\nr1 1 0 1k\n.control\nop\nlet x_$name = v(1)\nprint x_$name\n.endc\n.end"
+        close $f
+    }
+    set f [open [file join $d c c.sp] w]
+    puts $f "* c\n.include no_such_file.sp\nv1 1 0 3\nr1 1 0 1k\n.control\nop\n.endc\n.end"
+    close $f
+    set texts [run_ngspice_side_by_side [list [list [file join $d a] a.sp] [list [file join $d b] b.sp]]]
+    set r [list [read_figures [lindex $texts 0] x_a] [read_figures [lindex $texts 1] x_b]]
+    lappend r [string match {ngspice, c.sp: *; see */c/run.log} \
+        [error_of {run_ngspice_side_by_side [list [list [file join $d a] a.sp] [list [file join $d c] c.sp]]}]]
+    file delete -force $d
+    set r
+} -result {{x_a 1.000000e+00} {x_b 2.000000e+00} 1}
+
 # ---- itail.tcl ---------------------------------------------------------------------------
 
 test itail-1.1 {the settled tail current, VCM and TAIL} -body {

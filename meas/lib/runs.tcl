@@ -11,6 +11,8 @@
 #   missing_cells  the subcircuits that a netlist calls and that no file at hand defines
 #   require_env    the environment that signoff gives a command bench
 #   icarus_local   a deck's d_cosim run from a link to seq_wake.vvp in the run's folder
+#   run_ngspice_side_by_side  several decks run at once, their logs checked
+#   signoff_sim    a bench run at tt by `signoff sim`, its folder
 
 namespace eval ::tunella::meas {}
 
@@ -183,4 +185,51 @@ proc ::tunella::meas::icarus_local {text folder root} {
     file delete $link
     file link -symbolic $link [file join $root build seq_wake.vvp]
     return [regsub -all {sim_args=\["[^"]*/build/seq_wake.vvp"\]} $text {sim_args=["./seq_wake.vvp"]}]
+}
+
+# run_ngspice_side_by_side runs -> the logs' texts, in order: RUNS is a list of {folder deck};
+# ngspice -b DECK runs in each FOLDER at once (one process each), its log run.log and its exit
+# status in the file status beside it. A run that left no status, exited non-zero or logged
+# an error line is an error naming its deck and folder.
+proc ::tunella::meas::run_ngspice_side_by_side {runs} {
+    set jobs {}
+    foreach run $runs {
+        lassign $run folder deck
+        file delete [file join $folder status]
+        lappend jobs "(cd '$folder' && ngspice -b '$deck' > run.log 2>&1; echo \$? > status) &"
+    }
+    exec sh -c "[join $jobs { }] wait"
+    set texts {}
+    foreach run $runs {
+        lassign $run folder deck
+        set log [file join $folder run.log]
+        if {![file exists [file join $folder status]]} {
+            error "ngspice, $deck: the run left no exit status; see $log"
+        }
+        set text [Slurp $log]
+        set code [string trim [Slurp [file join $folder status]]]
+        set bad [log_errors $text]
+        if {$code != 0 || [llength $bad]} {
+            error "ngspice, $deck: [expr {$code != 0 ? "exit $code" : [lindex $bad 0]}]; see $log"
+        }
+        lappend texts $text
+    }
+    return $texts
+}
+
+# signoff_sim root config bench -> {folder summary}: signoff sim CONFIG BENCH at tt (no
+# mismatch samples), its summary printed; the folder of its runs is
+# ROOT/build/signoff/NAME.sim.BENCH, which must exist. A failed run is an error.
+proc ::tunella::meas::signoff_sim {root config bench} {
+    puts "== signoff sim $config $bench --corner tt"
+    if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} text]} {
+        puts $text
+        error "signoff sim $bench failed"
+    }
+    puts $text
+    set folder [file join $root build signoff [file rootname [file tail $config]].sim.$bench]
+    if {![file isdirectory $folder]} {
+        error "signoff sim left no folder $folder"
+    }
+    return [list $folder $text]
 }
