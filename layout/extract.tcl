@@ -11,7 +11,8 @@
 # M2 are one device of m = 144, as the schematic's one instance of m = 24 six-finger units,
 # and the kit scales its mismatch by 1/sqrt(m W L) either way. Unmerged, the drawn core's 368
 # devices made a core transient about 4 times slower than its 108; Magic's own merge
-# (ext2spice merge) gave wrong tail currents in transient, so the merge is done here.
+# (ext2spice merge) gave wrong tail currents in transient, so the merge is done here. Every
+# instance, MOS or MIM, is numbered once (X1, X2, ...) in the order written.
 crashbackups stop
 drc off
 load core
@@ -108,6 +109,11 @@ proc merge_parallel {in out} {
             continue
         }
         if {$kind eq "line"} {
+            # every other instance (the MIMs) takes the same numbering as the MOS devices, so
+            # that no two instances share a name (review of the signed-off macro, RV-13)
+            if {[regexp {^X\S+(\s.*)$} $v -> rest]} {
+                set v "X[incr k]$rest"
+            }
             puts $f $v
             continue
         }
