@@ -13,7 +13,9 @@
 #   t_cm:   output common mode (outp + outn)/2 within cm_band (10 mV) of its settled value.
 #   t_ready: READY's first crossing of half its final level (it must rise by at least
 #            ready_min volts; a READY that never rises fails the run).
-# t_wake is the latest of the three. reset_step is the integrators' release step: the
+# t_wake is the latest of the three; ready_margin is READY's time less the later of t_tail
+# and t_cm, negative when READY comes before the filter has settled (review of the
+# signed-off macro: the counts are chosen from the slowest corner's settling). reset_step is the integrators' release step: the
 # differential output outp - outn averaged over 0.2 to 0.7 us after RST's first falling
 # crossing of half its highest level after EN rises, less its average over the 0.5 us
 # before that edge, in magnitude; reset_step_cm the same of the common mode.
@@ -23,7 +25,7 @@
 # after EN beyond the one each that a clean power-up has (review of the first cut, RV-3).
 #
 # Prints: t_tail<k>_us for each tail in order, t_tail_us, t_cm_us, t_ready_us,
-# t_wake_us, reset_step_mv, reset_step_cm_mv, t_rst_high_us, powerup_glitches.
+# t_wake_us, ready_margin_us, reset_step_mv, reset_step_cm_mv, t_rst_high_us, powerup_glitches.
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require tunella::meas
@@ -98,6 +100,7 @@ main [info script] {
     figure t_cm_us [expr {$tcm * 1e6}] %.5g
     figure t_ready_us [expr {$trdy * 1e6}] %.5g
     figure t_wake_us [expr {max($ttail, $tcm, $trdy) * 1e6}] %.5g
+    figure ready_margin_us [expr {($trdy - max($ttail, $tcm)) * 1e6}] %.5g
     figure reset_step_mv [expr {1e3 * abs($step_diff)}] %.5g
     figure reset_step_cm_mv [expr {1e3 * abs($step_cm)}] %.5g
     figure t_rst_high_us [expr {($trh - $ten) * 1e6}] %.5g

@@ -244,11 +244,16 @@ test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
     set r [run wakeup.tcl raw=[case wakeup.raw] {*}$wake_args]
     lmap {name value tol} {t_tail1_us 7.365 0.002 t_tail2_us 10.365 0.002 t_tail_us 10.365 0.002
                            t_cm_us 9.365 0.002 t_ready_us 32.0 0.002 t_wake_us 32.0 0.002
-                           reset_step_mv 1.5 0.005 reset_step_cm_mv 0 0.05
+                           ready_margin_us 21.635 0.004 reset_step_mv 1.5 0.005 reset_step_cm_mv 0 0.05
                            t_rst_high_us 0.07 0.002 powerup_glitches 0 0.5} {
         expr {abs([fig $r $name] - $value) < $tol}
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test wakeup-1.3 {READY before the tails have settled gives a negative margin} -body {
+    set r [run wakeup.tcl raw=[case wakeup.raw] {*}[string map {ready=ready ready=en} $wake_args]]
+    list [expr {abs([fig $r t_ready_us]) < 0.002}] [expr {abs([fig $r ready_margin_us] + 10.365) < 0.004}]
+} -result {1 1}
 
 test wakeup-1.2 {a drop of RST and a pulse of READY after power-up are counted} -body {
     fig [run wakeup.tcl raw=[case wakeup_glitch.raw] {*}$wake_args] powerup_glitches
