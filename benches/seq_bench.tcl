@@ -8,8 +8,9 @@
 # benches/seq_bench.sp with its .include files read in, and runs it in ngspice: seq_wake in
 # Icarus through d_cosim (build/seq_wake.vvp, `make seq`) around the model filter
 # (build/gm_va.osdi, `make model`). meas/seq_bench.tcl then checks the record: the counts,
-# the output settled at READY, EN dropped mid-count, BIAS_OK lost and regained, the clock
-# stopped and restarted. Prints each check's result and `failures = N`. An ngspice error, or
+# the output settled at READY, seq_wake's own clock stopped after READY (no runt pulse) and
+# restarted by each reset, EN dropped with READY high and mid-count, BIAS_OK lost and
+# regained with READY high, the clock stopped and restarted. Prints each check's result and `failures = N`. An ngspice error, or
 # a record that the checks cannot read, ends the command with a non-zero exit and no count.
 
 set root [pwd]
@@ -58,7 +59,8 @@ if {$code || [llength $bad]} {
 }
 
 if {[catch {exec tclsh [file join $root meas seq_bench.tcl] raw=[file join $dir seq_bench.raw] \
-        clk=clk en=en bias_ok=bias_ok rst=rst_int ready=ready outp=outp outn=outn 2>@1} out]} {
+        clk=clk gated=clk_seq en=en bias_ok=bias_ok rst=rst_int ready=ready outp=outp outn=outn \
+        2>@1} out]} {
     puts stderr "error: seq_bench.tcl: the checks: [string trim $out]"
     exit 1
 }

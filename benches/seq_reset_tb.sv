@@ -7,17 +7,20 @@
 //
 // benches/seq_reset.tcl runs every scenario on both views. Each run starts from power-up,
 // with every flop unknown (X), as the block powers up behind the header. The clock is
-// CK1.EN, as the macro's always-on AND gate makes it: CK1 at 2 MHz, high 230 ns of 500.
+// CK1.EN.CLK_EN, as the macro's always-on AND gate makes it: CK1 at 2 MHz, high 230 ns of
+// 500, and seq_wake's own clk_en, which stops the clock once READY is high.
 //
 // Scenarios:
 //   en_low     EN low from power-up, BIAS_OK unknown (the core is unpowered): the reset
 //              holds from the first instant. EN rises (BIAS_OK low while the reference
 //              starts), BIAS_OK rises, the count runs to READY; EN falls with CK1 high
 //              and BIAS_OK goes unknown; EN rises again with CK1 high (a runt clock
-//              edge during the reset), and the count runs again.
+//              edge during the reset), and the count runs again. EN falls while READY
+//              is high and the clock stopped: the reset must restart the clock.
 //   bias_low   EN high and BIAS_OK low from power-up: the reset holds from the first
 //              instant; BIAS_OK rises, the count runs; BIAS_OK falls (reference lost)
-//              and rises again, and the count runs again.
+//              with CK1 high, READY high and the clock stopped (clk_en rises while CK1 is
+//              high: a runt pulse in reset) and rises again, and the count runs again.
 //   bias_high  EN and BIAS_OK high from power-up: no reset is applied, and the outputs are
 //              not judged until BIAS_OK first falls, 0.5 ns after which the reset must
 //              have cleared every unknown flop; then BIAS_OK rises, as in bias_low. With
@@ -31,18 +34,24 @@
 //     monitor, so zero-delay glitches count too);
 //   - once a reset has been applied (arst_n = EN & BIAS_OK known low), the outputs are
 //     compared just before every CK1 rising edge and 1 ns after every change of EN or
-//     BIAS_OK with a reference: in reset RST_INT = 1 and READY = 0; e clock edges after
-//     arst_n rises, RST_INT = (e < N1 + 2) and READY = (e >= N2 + 2) (the synchroniser's
-//     two stages, then N1 and N2 counts).
+//     BIAS_OK with a reference: in reset RST_INT = 1, READY = 0 and CLK_EN = 1; e edges of
+//     CK1.EN after arst_n rises, RST_INT = (e < N1 + 2) and READY = (e >= N2 + 2) (the
+//     synchroniser's two stages, then N1 and N2 counts), CLK_EN = 0 from the first CK1
+//     falling edge after READY's edge, and the gated clock has had min(e, N2 + 2) rising
+//     edges: it stops after READY's and holds still while READY is high (a wrong count
+//     of the gated clock fails once until the next reset);
+//   - no runt pulse: every pulse of the gated clock that rises and falls with arst_n high
+//     throughout lasts the CK1 high time (a pulse that starts or ends in reset is harmless:
+//     the flops are held then).
 // Output: one line "seq_reset_tb: scenario=NAME checks=C failures=F done" at the end, and
 // one "seq_reset_tb: FAIL t=... ..." line for each of the first 20 failures.
 `timescale 1ns/1ps
 
 module seq_reset_tb;
 
-    // The plan's counts (architecture: N1 = 48, N2 = 64); the gate netlist has them built in.
-    localparam int N1 = 48;
-    localparam int N2 = 64;
+    // The counts of rtl/seq_wake.sv (N1 = 16, N2 = 32); the gate netlist has them built in.
+    localparam int N1 = 16;
+    localparam int N2 = 32;
     localparam int SYNC = 2;               // synchroniser stages before the count runs
     localparam real T_CK = 500.0;          // CK1 period, ns
     localparam real T_RISE = 10.0;         // first CK1 rising edge, ns
@@ -50,10 +59,12 @@ module seq_reset_tb;
 
     logic ck1 = 1'b0;
     logic en, bias_ok;
-    wire  clk = ck1 & en;                  // the macro's clock gate
-    wire  rst_int, ready;
+    wire  rst_int, ready, clk_en;
+    wire  clk_run = ck1 & en;              // the clock before seq_wake's own stop
+    wire  clk = ck1 & en & clk_en;         // the macro's clock gate (sg13g2_and3_1)
 
-    seq_wake dut (.clk(clk), .en(en), .bias_ok(bias_ok), .rst_int(rst_int), .ready(ready));
+    seq_wake dut (.clk(clk), .en(en), .bias_ok(bias_ok), .rst_int(rst_int), .ready(ready),
+                  .clk_en(clk_en));
 
     // CK1: rising at T_RISE + k*T_CK, falling T_HIGH later.
     initial begin
@@ -73,46 +84,85 @@ module seq_reset_tb;
     task automatic fail(input string what);
         failures++;
         if (failures <= 20)
-            $display("seq_reset_tb: FAIL t=%0.1f ns %s (rst_int=%b ready=%b en=%b bias_ok=%b)",
-                     $realtime, what, rst_int, ready, en, bias_ok);
+            $display("seq_reset_tb: FAIL t=%0.1f ns %s (rst_int=%b ready=%b clk_en=%b en=%b bias_ok=%b)",
+                     $realtime, what, rst_int, ready, clk_en, en, bias_ok);
     endtask
 
     // ---- Reference: edges since the asynchronous reset was released. ----
     wire arst_n = en & bias_ok;
     bit  ref_valid = 1'b0;                 // a reset has been applied (arst_n known low)
-    int  edges = 0;
+    int  edges = 0;                        // rising edges of CK1.EN
+    int  gedges = 0;                       // rising edges of the gated clock
+    bit  stopped = 1'b0;                   // a CK1 falling edge has come after READY's edge
+    bit  gate_failed = 1'b0;               // the gated clock's count failed since the reset
 
     always @(arst_n or ref_valid)
         if (arst_n === 1'b0) begin
             ref_valid = 1'b1;
             edges = 0;
+            gedges = 0;
+            stopped = 1'b0;
+            gate_failed = 1'b0;
         end
 
-    always @(posedge clk)
+    always @(posedge clk_run)
         if (ref_valid && arst_n === 1'b1) edges++;
+    always @(posedge clk)
+        if (ref_valid && arst_n === 1'b1) gedges++;
+    always @(negedge ck1)
+        if (ref_valid && arst_n === 1'b1 && edges >= N2 + SYNC) stopped = 1'b1;
+
+    // Pulses of the gated clock: one that rises and falls with arst_n high all through
+    // must last the CK1 high time.
+    real t_up = 0.0;
+    bit  live = 1'b0;
+    always @(posedge clk) begin
+        t_up = $realtime;
+        live = (arst_n === 1'b1);
+    end
+    always @(arst_n)
+        if (arst_n !== 1'b1) live = 1'b0;
+    always @(negedge clk)
+        if ($realtime >= hold_ns && live && arst_n === 1'b1) begin
+            checks++;
+            if ($realtime - t_up < T_HIGH - 0.001)
+                fail($sformatf("runt clock pulse of %0.1f ns (CK1 high %0.1f ns)",
+                               $realtime - t_up, T_HIGH));
+        end
 
     task automatic compare(input string where);
-        logic rst_exp, ready_exp;
+        logic rst_exp, ready_exp, en_exp;
+        int   g_exp;
         checks++;
         if (arst_n === 1'b0) begin
             rst_exp = 1'b1;
             ready_exp = 1'b0;
+            en_exp = 1'b1;
+            g_exp = 0;
         end else if (arst_n === 1'b1) begin
             rst_exp = (edges < N1 + SYNC);
             ready_exp = (edges >= N2 + SYNC);
+            en_exp = !stopped;
+            g_exp = (edges < N2 + SYNC) ? edges : N2 + SYNC;
         end else begin
             fail({where, ": reset input unknown while judged"});
             return;
         end
-        if (rst_int !== rst_exp || ready !== ready_exp)
-            fail($sformatf("%s: expected rst_int=%b ready=%b after %0d edges",
-                           where, rst_exp, ready_exp, edges));
+        if (rst_int !== rst_exp || ready !== ready_exp || clk_en !== en_exp)
+            fail($sformatf("%s: expected rst_int=%b ready=%b clk_en=%b after %0d edges",
+                           where, rst_exp, ready_exp, en_exp, edges));
+        // (a wrong count of the gated clock stays wrong until the next reset: one failure)
+        if (gedges != g_exp && !gate_failed) begin
+            gate_failed = 1'b1;
+            fail($sformatf("%s: the gated clock rose %0d times after %0d edges, not %0d",
+                           where, gedges, edges, g_exp));
+        end
     endtask
 
     // ---- Checks. ----
     // Any unknown output after the hold point, at any instant.
-    always @(rst_int or ready)
-        if ($realtime >= hold_ns && ($isunknown(rst_int) || $isunknown(ready)))
+    always @(rst_int or ready or clk_en)
+        if ($realtime >= hold_ns && ($isunknown(rst_int) || $isunknown(ready) || $isunknown(clk_en)))
             fail("unknown output");
 
     // At the hold point itself, the outputs must already be known.
@@ -120,7 +170,8 @@ module seq_reset_tb;
         hold_ns = t;
         #(t - $realtime);
         checks++;
-        if ($isunknown(rst_int) || $isunknown(ready)) fail("unknown output at the hold point");
+        if ($isunknown(rst_int) || $isunknown(ready) || $isunknown(clk_en))
+            fail("unknown output at the hold point");
     endtask
 
     // Just before every CK1 rising edge: known, and equal to the reference once valid.
@@ -131,7 +182,8 @@ module seq_reset_tb;
                 if (ref_valid) compare("before edge");
                 else begin
                     checks++;
-                    if ($isunknown(rst_int) || $isunknown(ready)) fail("unknown before edge");
+                    if ($isunknown(rst_int) || $isunknown(ready) || $isunknown(clk_en))
+                        fail("unknown before edge");
                 end
             end
             #(T_CK);
@@ -171,8 +223,9 @@ module seq_reset_tb;
         if (t > $realtime) #(t - $realtime);
     endtask
 
-    // A count to READY and some margin: N2 + SYNC edges after the release, plus 8.
-    localparam int RUN = N2 + SYNC + 8;
+    // A count to READY and a hold with the clock stopped: N2 + SYNC edges after the
+    // release, plus 40.
+    localparam int RUN = N2 + SYNC + 40;
 
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) begin

@@ -4,13 +4,16 @@
 * (build/seq_wake_routed.spice: the synthesised cells, the clock tree, port and hold buffers,
 * and fill), so that the logic's current is counted (design review DR-3). Its inputs are
 * those of the macro (benches/macro.spice): the clock CK1 through a copy of the macro's clock
-* gate (sg13g2_and2_1, CK1.EN), EN rising at 1.13 us, and BIAS_OK rising 0.5 us later (where
-* the core's detectors release it at tt; in the power-up seq_wake waits for it, and after
-* READY it holds still). The clock gate copy runs from its own supply (vdrv); an unloaded
-* copy (vdrv0) gives the gate's own current, so that vdrv's less vdrv0's is the current that
-* charges seq_wake's clock input, which the macro draws through its clock gate.
-* In the window (the 5 us from 1 us after READY rises) EN and BIAS_OK hold still and seq_wake's
-* outputs too: their pins draw nothing there.
+* gate (sg13g2_and3_1, CK1.EN.CLK_EN, with seq_wake's own CLK_EN, so that the clock stops
+* half a period after READY rises, as in the macro), EN rising at 1.13 us, and BIAS_OK rising
+* 0.5 us later (where the core's detectors release it at tt; in the power-up seq_wake waits
+* for it, and after READY it holds still). The clock gate copy runs from its own supply
+* (vdrv); an unloaded copy (vdrv0, its CLK_EN input on the same net) gives the gate's own
+* current, so that vdrv's less vdrv0's is the current that charges seq_wake's clock input,
+* which the macro draws through its clock gate.
+* In the window (the 5 us from 1 us after READY rises) EN, BIAS_OK and seq_wake's clock hold
+* still and seq_wake's outputs too: their pins draw nothing there, and seq_wake draws its
+* leakage.
 *   idd_logic_ua       mean current of seq_wake's supply (vlog, at VDD; VDDA in the macro,
 *                      a few mV lower through the header: benches/supply_macro.sp prints it)
 *   idd_clock_pin_ua   mean current into seq_wake's clock input from the clock gate
@@ -30,13 +33,14 @@ vdrv0 vdrv0 0 {vdd}
 vck1 ck1 0 pulse(0 {vdd} 10n 5n 5n 225n 500n)
 ven en 0 pwl(0 0 1.13u 0 1.135u {vdd})
 vbo bias_ok 0 pwl(0 0 1.63u 0 1.635u {vdd})
-xdrv clk ck1 en vdrv 0 sg13g2_and2_1
-xdrv0 clk0 ck1 en vdrv0 0 sg13g2_and2_1
-xseq vlog 0 clk en bias_ok rst_int ready seq_wake
+xdrv clk ck1 en clk_en vdrv 0 sg13g2_and3_1
+xdrv0 clk0 ck1 en clk_en vdrv0 0 sg13g2_and3_1
+xseq vlog 0 clk en bias_ok rst_int ready clk_en seq_wake
 
 .control
 save i(vlog) i(vdrv) i(vdrv0) v(ready)
-tran 5n 41.5u 0 10n
+* READY rises near 18 us (release 2.01 us, 32 cycles)
+tran 5n 25.5u 0 10n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 1u
 let t_to = t_ready + 6u

@@ -4,9 +4,11 @@
 # propagated.
 current_design seq_wake
 
-# The clock is CK1.EN from the macro's always-on AND gate (sg13g2_and2_1): 2 MHz.
-create_clock -name ck1_en -period 500 [get_ports clk]
-set_driving_cell -lib_cell sg13g2_and2_1 -pin X [get_ports clk]
+# The clock is CK1.EN.clk_en from the macro's always-on AND gate (sg13g2_and3_1): 2 MHz,
+# high 225 ns of each 500 (CK1 as the benches give it), so that the paths to and from the
+# flop on the falling edge (clk_en's) see the shorter half.
+create_clock -name ck1_en -period 500 -waveform {0 225} [get_ports clk]
+set_driving_cell -lib_cell sg13g2_and3_1 -pin X [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
@@ -30,9 +32,12 @@ set_max_delay 10 -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
 # rst_int drives the biquad's four reset switches and their inverter, ready the READY
-# isolation gate (sg13g2_and2_1): 10 fF each is more than both. Neither is captured by a
-# clock; they must settle within a fifth of the period after the clock edge.
-set outs [get_ports {rst_int ready}]
+# isolation gate (sg13g2_and2_1), clk_en the third input of the clock gate (sg13g2_and3_1):
+# 10 fF each is more than any. rst_int and ready are captured by no clock; they must
+# settle within a fifth of the period after the clock edge. clk_en, launched on the falling
+# edge, takes the same bound before the next rising edge: it settles within 175 ns of that
+# falling edge, 100 ns before the clock gate's next rising edge.
+set outs [get_ports {rst_int ready clk_en}]
 set_load 0.010 $outs
 set_output_delay 100 -max -clock ck1_en $outs
 set_output_delay 0 -min -clock ck1_en $outs

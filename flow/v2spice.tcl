@@ -17,7 +17,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set top  seq_wake
 # The block's SPICE interface: supplies first, then the Verilog ports by
 # their upper-case names.
-set iface {VDD VSS CLK EN BIAS_OK RST_INT READY}
+set iface {VDD VSS CLK EN BIAS_OK RST_INT READY CLK_EN}
 set supplies {VDD VSS}
 
 proc fail {msg} {

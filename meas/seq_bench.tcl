@@ -1,12 +1,12 @@
 # seq_bench.tcl: the checks of the wake-up sequencer's self-checking bench.
 #
 #   tclsh meas/seq_bench.tcl raw=FILE clk=VEC en=VEC bias_ok=VEC rst=VEC ready=VEC
-#       outp=VEC outn=VEC [n1=48] [n2=64] [clock=2e6] [reset_time=100n] [band=10m]
-#       [final=4u] [stop_budget=5u] [plot=NAME|INDEX]
+#       outp=VEC outn=VEC [gated=VEC] [n1=16] [n2=32] [clock=2e6] [reset_time=100n]
+#       [band=10m] [final=4u] [stop_budget=5u] [edge_tol=5n] [plot=NAME|INDEX]
 #
-# The record (benches/seq_bench.sp) holds seq_wake's clock CLK (CK1 AND EN), its inputs EN
-# and BIAS_OK, its outputs RST_INT and READY (READY after its isolation), and the model
-# filter's outputs. A logic level is high above half of CLK's highest value. The reset is
+# The record (benches/seq_bench.sp) holds the clock CLK before seq_wake's own stop (CK1 AND
+# EN), its inputs EN and BIAS_OK, its outputs RST_INT and READY (READY after its isolation),
+# the model filter's outputs and, with gated=, seq_wake's own clock, CLK AND CLK_EN. A logic level is high above half of CLK's highest value. The reset is
 # EN AND BIAS_OK low; each span in which both are high is an episode, from their rise a to
 # their fall f (or the record's end). In an episode the synchroniser releases on the second
 # CLK rising edge after a (rtl/seq_wake.sv); counted from that edge:
@@ -21,10 +21,17 @@
 #          (which must start after READY), that final value at least `band` from zero (the
 #          input step shows at the output);
 #   reset  where the episode ends before the record does: RST_INT high and READY low
-#          `reset_time` after f, and so until the next episode begins.
+#          `reset_time` after f, and so until the next episode begins;
+#   clock  with gated=: the gated clock rises on every CLK edge in the episode up to the
+#          n2-th (READY's) and on none after it until f (seq_wake stops its clock), and
+#          each of its pulses that rises and falls in the episode lasts no less than CLK's
+#          high time (the median of CLK's pulses) less edge_tol: no runt pulse.
 # Then the events that the bench must hold, found from the inputs alone; each passes if the
 # checks of its episode and of the next one pass, and the next one counts in full (its n2-th
-# edge comes before its end):
+# edge comes before its end; with gated=, on the restarted clock):
+#   en_ready     an episode that EN ends after its n2-th edge (READY high, the clock
+#                stopped); the next one need count only to its n1-th edge (the bench drops
+#                EN mid-count in it);
 #   en_drop      an episode that EN ends after its n1-th edge and before its n2-th;
 #   bias_loss    one that BIAS_OK ends, EN high and the clock running, after its n2-th edge;
 #   clock_stop   one that BIAS_OK ends after its n2-th edge, within a gap in the CLK edges
@@ -113,7 +120,8 @@ proc check {name ok why} {
 
 main [info script] {
     set arg [parse_args $argv {raw clk en bias_ok rst ready outp outn} {
-        n1 48 n2 64 clock 2e6 reset_time 100n band 10m final 4u stop_budget 5u plot ""}]
+        gated "" n1 16 n2 32 clock 2e6 reset_time 100n band 10m final 4u stop_budget 5u
+        edge_tol 5n plot ""}]
     foreach key {n1 n2} {
         set $key [dict get $arg $key]
         if {![string is integer -strict [set $key]] || [set $key] < 1} {
@@ -123,19 +131,23 @@ main [info script] {
     if {$n2 <= $n1} {
         error "n2 ($n2) must exceed n1 ($n1)"
     }
-    foreach key {clock reset_time band final stop_budget} {
+    foreach key {clock reset_time band final stop_budget edge_tol} {
         set $key [number [dict get $arg $key] $key]
         if {!([set $key] > 0)} {
             error "$key must be positive"
         }
     }
     set T [expr {1.0 / $clock}]
+    set keys {clk en bias_ok rst ready outp outn}
+    if {[dict get $arg gated] ne ""} {
+        lappend keys gated
+    }
     set names {}
-    foreach key {clk en bias_ok rst ready outp outn} {
+    foreach key $keys {
         lappend names [dict get $arg $key]
     }
     lassign [transient [dict get $arg raw] $names [dict get $arg plot]] plot t
-    foreach key {clk en bias_ok rst ready outp outn} {
+    foreach key $keys {
         set $key [vector $plot [dict get $arg $key]]
     }
     set t0 [lindex $t 0]
@@ -148,9 +160,21 @@ main [info script] {
     set vd [vsub $outp $outn]
     set arst [lmap a $en b $bias_ok {expr {min($a, $b)}}]
 
-    lassign [edges $t $clk $level] E -
+    lassign [edges $t $clk $level] E EF
     if {[llength $E] < $n2 + 2} {
         error "CLK has [llength $E] rising edges, fewer than n2 + 2"
+    }
+    if {[info exists gated]} {
+        lassign [edges $t $gated $level] G GF
+        # CLK's high time: the median of its pulses
+        set widths [lsort -real [lmap e $E {
+            set i [first_after $EF $e]
+            expr {$i < 0 ? [continue] : [lindex $EF $i] - $e}
+        }]]
+        if {![llength $widths]} {
+            error "CLK has no whole pulse"
+        }
+        set high_time [lindex $widths [expr {[llength $widths] / 2}]]
     }
     lassign [edges $t $arst $level] A F
     lassign [edges $t $rst $level] - rst_falls
@@ -299,6 +323,41 @@ main [info script] {
             }
         }
 
+        # clock: the gated clock follows CLK up to READY's edge, then stops until f; no runt
+        if {[info exists gated]} {
+            set cut [expr {$e2 ne "" ? min($e2 + 0.5 * $T, $f) : $f}]
+            set kc [count_in $E $a $cut]
+            set kg [count_in $G $a $cut]
+            set kx [count_in $G $cut $f]
+            set short {}
+            set np 0
+            foreach g $G {
+                if {$g <= $a || $g >= $f} continue
+                set i [first_after $GF $g]
+                if {$i < 0 || [lindex $GF $i] >= $f} continue
+                incr np
+                set w [expr {[lindex $GF $i] - $g}]
+                if {$w < $high_time - $edge_tol} {
+                    lappend short "[format %.1f [expr {$w * 1e9}]] ns at [us $g]"
+                }
+            }
+            set hn "[format %.1f [expr {$high_time * 1e9}]] ns"
+            if {$kg != $kc} {
+                echeck "$tag clock" 0 "the gated clock rises $kg times where CLK rises $kc, up to\
+                    [expr {$e2 ne {} ? {READY's edge} : {the episode's end}}]"
+            } elseif {$kx} {
+                echeck "$tag clock" 0 "the gated clock rises $kx times after READY's edge, before the\
+                    episode ends at [us $f]"
+            } elseif {[llength $short]} {
+                echeck "$tag clock" 0 "runt pulses of the gated clock, against CLK's high time $hn:\
+                    [join [lrange $short 0 2] {, }]"
+            } else {
+                echeck "$tag clock" 1 "the gated clock rises on CLK's $kc edges[expr {$e2 ne {} ?\
+                    { up to READY's and stops until the episode ends} : {}}]; its $np pulses last no less than\
+                    CLK's high time $hn"
+            }
+        }
+
         # reset: both outputs to their reset levels at once, and held
         set kind ""
         if {$ended} {
@@ -328,13 +387,20 @@ main [info script] {
         lassign $item k kind a f e1 e2 good
         set after [expr {$k + 1}]
         set full 0
-        set nexts ""
+        set part 0
         if {$after <= [llength $kinds]} {
-            lassign [lindex $kinds [expr {$after - 1}]] - - - - - ne2 ngood
+            lassign [lindex $kinds [expr {$after - 1}]] - - - - ne1 ne2 ngood
             set full [expr {$ne2 ne "" && $ngood}]
+            set part [expr {$ne1 ne "" && $ngood}]
         }
         set event ""
-        if {$kind eq "en" && $e1 ne "" && $e2 eq ""} {
+        set counts "counts in full"
+        if {$kind eq "en" && $e2 ne ""} {
+            set event en_ready
+            set w "EN falls at [us $f] with READY high (after the [ordinal $n2] edge),"
+            set full $part
+            set counts "counts again (to its [ordinal $n1] edge at least)"
+        } elseif {$kind eq "en" && $e1 ne "" && $e2 eq ""} {
             set event en_drop
             set w "EN falls at [us $f] mid-count (after the [ordinal $n1] edge, before the [ordinal $n2]),"
         } elseif {$kind eq "bias_ok" && $e2 ne ""} {
@@ -347,7 +413,7 @@ main [info script] {
             }
             if {$gap eq ""} {
                 set event bias_loss
-                set w "BIAS_OK falls at [us $f] with EN high and the clock running, after the [ordinal $n2] edge,"
+                set w "BIAS_OK falls at [us $f] with EN high and CK1 running, after the [ordinal $n2] edge,"
             } else {
                 set event clock_stop
                 lassign $gap ea miss eb
@@ -367,17 +433,19 @@ main [info script] {
         }
         if {$event ne "" && ![dict exists $found $event]} {
             if {$good && $full} {
-                append w " then release $after counts in full"
+                append w " then release $after $counts"
             } else {
                 set why {}
                 if {!$good} { lappend why "release $k fails a check" }
-                if {!$full} { lappend why "release $after does not count in full and clean" }
+                if {!$full} { lappend why "release $after does not count [expr {$event eq {en_ready} ?\
+                    "again (to its [ordinal $n1] edge at least)" : {in full}}] and clean" }
                 append w " and [join $why { and }]"
             }
             dict set found $event [list [expr {$good && $full}] $w]
         }
     }
-    foreach {name what} {en_drop "EN dropped mid-count" bias_loss "BIAS_OK lost and regained"
+    foreach {name what} {en_ready "EN dropped with READY high" en_drop "EN dropped mid-count"
+                         bias_loss "BIAS_OK lost and regained"
                          clock_stop "the clock stopped and restarted"} {
         if {[dict exists $found $name]} {
             check $name {*}[dict get $found $name]

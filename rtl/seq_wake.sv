@@ -1,22 +1,29 @@
 // seq_wake: wake-up sequencer of the Tunella macro (always-on domain).
 //
-// Clocked by CK1·EN through a plain AND gate outside this block. Holds the
-// filter's integrators in reset (rst_int = 1) and READY low until the
+// Clocked by CK1·EN·clk_en through a plain AND gate outside this block. Holds
+// the filter's integrators in reset (rst_int = 1) and READY low until the
 // reference reports bias_ok, then releases rst_int after N1 clock cycles and
 // raises ready after N2 cycles, both counted from the synchroniser release.
-// Losing EN or bias_ok (reference lost, or clock stopped and the reference
-// with it) returns everything to reset at once, without a clock.
+// Then it stops its own clock: clk_en falls half a period after ready rises,
+// while the clock is low, and nothing here needs the clock until the next
+// reset (the counter has saturated; the reset is asynchronous). Losing EN or
+// bias_ok (reference lost, or clock stopped and the reference with it)
+// returns everything to reset at once, without a clock, and raises clk_en.
 `timescale 1ns/1ps
 
 module seq_wake #(
-    parameter int N1 = 48,  // cycles from release to rst_int falling
-    parameter int N2 = 64   // cycles from release to ready rising
+    // The tails settle within 1 % 9 to 12 us after the release and the output's
+    // common mode within 10 mV at about 12 us: READY at 16 us leaves over 2 us at
+    // the slowest corner (the wakeup bench).
+    parameter int N1 = 16,  // cycles from release to rst_int falling (8 us)
+    parameter int N2 = 32   // cycles from release to ready rising (16 us)
 ) (
-    input  logic clk,       // CK1·EN from the macro's AND gate
+    input  logic clk,       // CK1·EN·clk_en from the macro's AND gate
     input  logic en,        // enable pin, asynchronous to clk
     input  logic bias_ok,   // start-up detector output, isolated with EN outside
     output logic rst_int,   // 1: integrators held in reset
-    output logic ready      // 1: filter settled and usable
+    output logic ready,     // 1: filter settled and usable
+    output logic clk_en     // 0: stop this block's clock (third input of the AND)
 );
 
     // Counter width: it saturates at N2-1, the last value the outputs need.
@@ -60,7 +67,21 @@ module seq_wake #(
             ready_q <=   run && cnt >= W'(N2 - 1);
         end
 
+    // Clock stop: a flop on the falling clock edge takes ready_q in, so that
+    // clk_en falls only while the clock is low, half a period after READY
+    // rises, and the AND gate outside cuts no clock pulse short. The reset
+    // clears it with the others, so clk_en is 1 whenever the block is in
+    // reset, and the clock runs again for the next count (it rises while the
+    // flops are held in reset, so a runt pulse then is harmless). Its D input
+    // equals its reset value for N2 cycles after the release: the release may
+    // come near a falling edge.
+    logic stop_q;
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) stop_q <= 1'b0;
+        else         stop_q <= ready_q;
+
     assign rst_int = rst_q;
     assign ready   = ready_q;
+    assign clk_en  = !stop_q;
 
 endmodule

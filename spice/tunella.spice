@@ -1,10 +1,11 @@
 * tunella: the power-gated gm-C channel-select low-pass macro, top level.
 *
 * Always on (VDD): the EN buffer (en_a, the switched blocks' enable), the header's driver
-* (an inverter), the clock gate of seq_wake (a plain AND, CK1.EN) and READY's isolation (an
-* AND with EN). Switched (VDDA, behind the header PMOS): the core (reference and bias
-* distribution), the biquad and seq_wake, whose state is reset whenever EN is low, so it
-* needs no supply then (review of the first cut, RV-3).
+* (an inverter), the clock gate of seq_wake (a plain AND, CK1.EN.clk_en: seq_wake stops its
+* own clock once READY is high) and READY's isolation (an AND with EN). Switched (VDDA,
+* behind the header PMOS): the core (reference and bias distribution), the biquad and
+* seq_wake, whose state is reset whenever EN is low, so it needs no supply then (review of
+* the first cut, RV-3).
 * tunella_sup holds the supply, the supervision and the bias (header, always-on gates,
 * seq_wake, core); tunella adds the filter. The clockstop bench runs tunella_sup alone.
 * Zero-volt sources: vidd in VDD, vitail1..4 in the tail lines, for the benches.
@@ -33,10 +34,17 @@ xclamp VDDA enb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 * VDDA decoupling, MIM (no gate leakage): 5 pF holds a 0.13 pC phase packet to 26 mV
 * peak, recovered through the header in a few ns
 xdec VDDA VSS cap_cmim w=57.7u l=57.7u m=1
-* clock of seq_wake: CK1.EN (no ICG; the flops are in reset whenever EN changes)
-xckg clk_seq CK1 EN vddi VSS sg13g2_and2_1
+* clock of seq_wake: CK1.EN.clk_en (no ICG; the flops are in reset whenever EN changes).
+* seq_wake drops clk_en on a falling edge of its clock, half a period after READY rises, and
+* raises it only in reset (EN or BIAS_OK low), so that it changes only while CK1 is low or
+* while the flops are held in reset: no runt pulse reaches a running flop. Stopped, its 44
+* cells draw no clock current while READY is high; any reset restarts the clock. clk_en
+* comes from the switched domain into this always-on gate: while VDDA is off it sits near
+* VSS (VDDA clamped), and EN is low then, so the AND's output is low whatever clk_en reads.
+* CK1 on A, the top of the NAND stack (the input that switches, nearest the output node).
+xckg clk_seq CK1 EN clk_en vddi VSS sg13g2_and3_1
 * seq_wake behind the header: reset by en_a low or bias_ok low (both in its own domain)
-xseq VDDA VSS clk_seq en_a bias_ok RST_INT ready_a seq_wake
+xseq VDDA VSS clk_seq en_a bias_ok RST_INT ready_a clk_en seq_wake
 * isolation: READY is low whenever EN is, whatever the switched domain holds
 xiso READY ready_a EN vddi VSS sg13g2_and2_1
 * the core: reference and bias distribution

@@ -21,15 +21,29 @@ test seq_reset-1.1 {the project's RTL and gate netlist pass every scenario} -bod
 
 test seq_reset-1.2 {READY one count early: failures in every scenario, exit 0} -body {
     set r [sr views=rtl rtl=[case seq_wake_short.sv]]
+    # each count: READY high one edge early, and the clock stopped one edge early
     list [dict get $r code] [fig $r failures] \
-         [regexp -all {FAIL [^\n]*expected rst_int=0 ready=0 after 65 edges} [dict get $r out]]
-} -result {0 5 5}
+         [regexp -all {FAIL [^\n]*expected rst_int=0 ready=0 clk_en=1 after 33 edges} [dict get $r out]] \
+         [regexp -all {FAIL [^\n]*the gated clock rose 33 times after 34 edges, not 34} [dict get $r out]]
+} -result {0 10 5 5}
 
 test seq_reset-1.3 {outputs without the asynchronous reset: unknown while EN is low} -body {
     set r [sr views=rtl scenarios=en_low rtl=[case seq_wake_noreset.sv]]
     list [dict get $r code] [expr {[fig $r failures] > 0}] \
          [regexp {FAIL t=0\.5 ns unknown output at the hold point} [dict get $r out]]
 } -result {0 1 1}
+
+test seq_reset-1.4 {the clock-stop flop on the rising edge: a runt pulse after each READY} -body {
+    set r [sr views=rtl rtl=[case seq_wake_runt.sv]]
+    list [dict get $r code] [fig $r failures] \
+         [regexp -all {FAIL [^\n]*runt clock pulse of 0\.0 ns \(CK1 high 230\.0 ns\)} [dict get $r out]]
+} -result {0 15 5}
+
+test seq_reset-1.5 {clk_en held at 1: the clock does not stop, in every count} -body {
+    set r [sr views=rtl rtl=[case seq_wake_nostop.sv]]
+    list [dict get $r code] [expr {[fig $r failures] > 100}] \
+         [regexp -all {FAIL [^\n]*the gated clock rose 35 times after 35 edges, not 34} [dict get $r out]]
+} -result {0 1 3}
 
 test seq_reset-2.1 {a run cut short fails} -body {
     failed [sr views=rtl rtl=[case seq_wake_stop.sv]] {no last line in the run rtl/en_low}

@@ -8,9 +8,11 @@
 # and n2 = 8 (the checks take n1 and n2 as arguments), on the benches' clock: CK1 high for
 # 225 ns from 10 ns in each 500 ns period (5 ns edges), CLK = CK1 AND EN, logic at 1.2 V,
 # RST_INT and READY 21 ns after the edge or input that moves them (d_cosim's delay and
-# edge), READY isolated by EN. The output steps from zero to 30 mV after each release of
+# edge), READY isolated by EN, and seq_wake's gated clock CLK_SEQ = CLK AND CLK_EN, CLK_EN
+# falling 21 ns after CLK's first falling edge after READY's and rising 21 ns after the
+# episode ends. The output steps from zero to 30 mV after each release of
 # the integrators as a second-order low-pass (Q 0.707) of corner fo.
-#   seq_bench_ok.raw        the whole sequence, right: 21 checks pass
+#   seq_bench_ok.raw        the whole sequence, right: 22 checks pass (28 with CLK_SEQ)
 #       A  EN up 1.13 us, BIAS_OK 2.2 us: release 3.0125 us, RST_INT 6.01, READY 7.01
 #       B  EN down 10.2 us, up 11.13 us, BIAS_OK 12.2 us: release 13.01; EN down 16.7 us
 #          (mid-count), up 17.63 us, BIAS_OK 18.7 us: release 19.51, READY 23.51
@@ -25,7 +27,12 @@
 #                           reset check and en_drop fail
 #   seq_bench_slow.raw      fo = 100 kHz: the output is far from settled at READY (the
 #                           four settle checks fail)
-#   seq_bench_noevents.raw  sequence A alone, to 12 us: the three events are missing
+#   seq_bench_noevents.raw  sequence A alone, to 12 us: the four events are missing
+#   seq_bench_runt.raw      CLK_EN falls 21 ns after the rising edge after READY's: a runt
+#                           pulse of CLK_SEQ in every count (the clock checks fail)
+#   seq_bench_nostop.raw    CLK_EN stays high: CLK_SEQ never stops
+#   seq_bench_cut.raw       CLK_EN falls 21 ns after READY's edge: that pulse of CLK_SEQ
+#                           is cut short in every count (the clock checks fail)
 #   seq_bench_trunc.raw     seq_bench_ok.raw cut at 60 % of its data
 
 set here [file dirname [file normalize [info script]]]
@@ -99,8 +106,12 @@ proc step2 {x fo} {
 
 # en_times, bok_times: switching times (both start low); stops: {from to ...} of the clock;
 # ready_edge: the edge count on which READY rises; noreset: RST_INT rises again only on the
-# first CLK edge after the next episode begins; fo: the output's corner.
-proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
+# first CLK edge after the next episode begins; fo: the output's corner; gate: how CLK_EN
+# stops the gated clock CLK_SEQ = CLK AND CLK_EN after READY's edge: ok (CLK_EN falls `lag`
+# after the next falling edge of CLK), runt (`lag` after the next rising edge: a 21 ns
+# pulse), cut (`lag` after READY's own edge: that pulse cut to 21 ns), none (CLK_EN stays
+# high). CLK_EN rises again `lag` after the episode ends.
+proc make_case {name tend en_times bok_times stops ready_edge noreset fo {gate ok}} {
     global GEN vdd T n1 lag
     set en [ramps 0 $en_times]
     set bok [ramps 0 $bok_times]
@@ -123,6 +134,7 @@ proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
     # RST_INT and READY switching times
     set rst_t {}
     set rdy_t {}
+    set cke_t {}
     foreach a $ups {
         set f [lindex [lmap d $downs {expr {$d > $a ? $d : [continue]}}] 0]
         if {$f eq ""} { set f $tend }
@@ -139,9 +151,22 @@ proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
             lappend rst_t $tf
             set fell 1
         }
+        set stopped 0
         if {$r >= 0 && $r + $ready_edge < [llength $E] && [lindex $E [expr {$r + $ready_edge}]] < $f} {
-            lappend rdy_t [expr {[lindex $E [expr {$r + $ready_edge}]] + $lag}]
+            set ey [lindex $E [expr {$r + $ready_edge}]]
+            lappend rdy_t [expr {$ey + $lag}]
             set rose 1
+            # CLK falls 230 ns after its rising edge (mid-swing to mid-swing)
+            set ts [switch -- $gate {
+                ok   { expr {$ey + 230e-9 + $lag} }
+                runt { expr {$ey + $T + $lag} }
+                cut  { expr {$ey + $lag} }
+                none { expr {$tend} }
+            }]
+            if {$ts < $f} {
+                lappend cke_t $ts
+                set stopped 1
+            }
         }
         if {$f < $tend} {
             if {$fell} {
@@ -155,8 +180,10 @@ proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
                 }
             }
             if {$rose} { lappend rdy_t [expr {$f + $lag}] }
+            if {$stopped} { lappend cke_t [expr {$f + $lag}] }
         }
     }
+    set cke [ramps 1 $cke_t 1e-9]
     set rst [ramps 1 $rst_t 1e-9]
     set rdy [ramps 0 $rdy_t 1e-9]
 
@@ -169,7 +196,7 @@ proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
     }
     foreach {a b} $stops { lappend pts $a $b }
     foreach x [concat $en_times $bok_times] { lappend pts $x [expr {$x + 5e-9}] }
-    foreach x [concat $rst_t $rdy_t] { lappend pts $x [expr {$x + 1e-9}] }
+    foreach x [concat $rst_t $rdy_t $cke_t] { lappend pts $x [expr {$x + 1e-9}] }
     set pts [lsort -real -unique [lmap x $pts {expr {$x <= $tend ? $x : [continue]}}]]
 
     set rows {}
@@ -187,9 +214,10 @@ proc make_case {name tend en_times bok_times stops ready_edge noreset fo} {
             }
             if {$since ne ""} { set vd [expr {30e-3 * [step2 [expr {$x - $since}] $fo]}] }
         }
-        lappend rows [list $x $clk $e [level_at $bok $x] $r $ready [expr {0.45 + 0.5 * $vd}] [expr {0.45 - 0.5 * $vd}]]
+        lappend rows [list $x $clk $e [level_at $bok $x] $r $ready [expr {0.45 + 0.5 * $vd}] \
+                          [expr {0.45 - 0.5 * $vd}] [expr {min($clk, [level_at $cke $x])}]]
     }
-    set names {time v(clk) v(en) v(bias_ok) v(rst_int) v(ready) v(outp) v(outn)}
+    set names {time v(clk) v(en) v(bias_ok) v(rst_int) v(ready) v(outp) v(outn) v(clk_seq)}
     set head "Title: $GEN: $name\nDate: fixed by make_seq_bench_cases.tcl\nPlotname: Transient Analysis\n"
     append head "Flags: real\nNo. Variables: [llength $names]\nNo. Points: [llength $rows]\nVariables:\n"
     set i 0
@@ -213,6 +241,9 @@ make_case seq_bench_short.raw 50e-6 $en_all $bok_all $stops [expr {$n2 - 1}] 0 1
 make_case seq_bench_noreset.raw 50e-6 $en_all $bok_all $stops $n2 1 1e6
 make_case seq_bench_slow.raw 50e-6 $en_all $bok_all $stops $n2 0 100e3
 make_case seq_bench_noevents.raw 12e-6 {1.13e-6} {2.2e-6} {} $n2 0 1e6
+make_case seq_bench_runt.raw 50e-6 $en_all $bok_all $stops $n2 0 1e6 runt
+make_case seq_bench_nostop.raw 50e-6 $en_all $bok_all $stops $n2 0 1e6 none
+make_case seq_bench_cut.raw 50e-6 $en_all $bok_all $stops $n2 0 1e6 cut
 
 # the whole header, then 60 % of the data
 set f [open $ok rb]
