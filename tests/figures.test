@@ -256,6 +256,12 @@ test figures-9.2 {supply_total: a part that is not a current drawn, or not a num
          [error_of {supply_total 4.49 nan 0.01 34.5 34.5}]
 } -result {{the logic part, 0.0, is not a current drawn from the supply} {the clock_pin part, -0.001, is not a current drawn from the supply} {the logic figure 'nan' is not a finite number}}
 
+test figures-9.4 {supply_total: a stopped clock input, zero within 1 pA of either sign} -body {
+    list [format %.6f [supply_total 4.4391 0.00877 -9e-10 18.534 18.513]] \
+         [format %.6f [supply_total 4.4391 0.00877 0.0 18.534 18.513]] \
+         [error_of {supply_total 4.4391 0.00877 -2e-6 18.534 18.513}]
+} -result {4.447870 4.447870 {the clock_pin part, -2e-6, is not a current drawn from the supply}}
+
 test figures-9.3 {supply_total: READY a clock period apart in the two runs} -body {
     list [error_of {supply_total 4.49 0.52 0.01 34.534 34.013}] \
          [format %.2f [supply_total 4.49 0.52 0.01 34.534 34.434]]

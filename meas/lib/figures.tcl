@@ -400,10 +400,12 @@ proc ::tunella::meas::tempco {values span} {
 
 # supply_total macro logic clock_pin ready_macro ready_logic -> the macro's active supply
 # current as the sum of its measured parts (benches/supply.tcl): the macro with seq_wake
-# behavioural, seq_wake's own supply, and the current into seq_wake's clock input. Each part
-# must be a current drawn (above zero), and READY must rise in the two runs within a quarter
-# of a clock period of each other (0.125 us, in the unit of the two times, us): otherwise the
-# logic's stand-in inputs no longer wake it as the macro does.
+# behavioural, seq_wake's own supply, and the current into seq_wake's clock input. The macro's
+# and the logic's parts must be currents drawn (above zero); the clock input's may also be
+# zero within 1 pA (1e-6, in the unit of the parts, uA), as it is once seq_wake has stopped its
+# clock: two equal gate currents subtracted leave round-off of either sign. READY must rise in
+# the two runs within a quarter of a clock period of each other (0.125 us, in the unit of the
+# two times, us): otherwise the logic's stand-in inputs no longer wake it as the macro does.
 proc ::tunella::meas::supply_total {macro logic clock_pin ready_macro ready_logic} {
     foreach {name value} [list macro $macro logic $logic clock_pin $clock_pin \
             ready_macro $ready_macro ready_logic $ready_logic] {
@@ -411,8 +413,8 @@ proc ::tunella::meas::supply_total {macro logic clock_pin ready_macro ready_logi
             error "the $name figure '$value' is not a finite number"
         }
     }
-    foreach {name value} [list macro $macro logic $logic clock_pin $clock_pin] {
-        if {!($value > 0)} {
+    foreach {name value floor} [list macro $macro 0 logic $logic 0 clock_pin $clock_pin -1e-6] {
+        if {!($value > $floor)} {
             error "the $name part, $value, is not a current drawn from the supply"
         }
     }

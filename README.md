@@ -20,9 +20,9 @@ VDDA ->|  ref_scbeta --VBN_REF--> bias_dist         |------------------------->|
        +--------------------------------------------+                          | reset switches    |
              | BIAS_OK                                                         +------------------+
              v                                                                        ^ RST_INT
-   seq_wake (SystemVerilog, behind the header, clocked by CK1.EN) ---------------------+
+   seq_wake (SystemVerilog, behind the header, clocked by CK1.EN.clk_en) -------------+
              |
-             +--> READY (isolated by EN)
+             +--> READY (isolated by EN); clk_en: stops its own clock while READY is high
 ```
 
 Blocks: `cells/` (xschem leaf cells: `core`, which wires `ref_scbeta` and `bias_dist` as the

@@ -49,9 +49,13 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
   sequencer's clock AND and READY's isolation AND stay on VDD. READY is low.
 - **Wake-up (EN rises).** VDDA comes up through the header; the start-up branch kicks the
   reference; BIAS_OK rises once the loop current is up and the clock is seen; the sequencer
-  (a two-flop synchroniser, then a cycle counter) releases the integrators 48 clock cycles
-  after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 64. Wake-up time (tails within 1 %, output common mode
-  within 10 mV, READY high) is in the table.
+  (a two-flop synchroniser, then a cycle counter) releases the integrators 16 clock cycles
+  after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 32
+  (16 us). Wake-up time (tails within 1 %, output common mode within 10 mV, READY high) is
+  in the table.
+- **Active (READY high).** The sequencer stops its own clock half a period after READY
+  rises (its clk_en, the third input of the always-on clock AND, falls while the clock is
+  low) and holds its state; any reset (EN or BIAS_OK low) restarts it.
 - **Loss of clock or bias (EN high).** The clock-loss detector (Y) and the loop-current
   detector (X) pull BIAS_OK low; the sequencer returns to reset at once (RST_INT high, READY
   low) and counts again from the start once both are back.
@@ -137,9 +141,9 @@ slow_cold / fast_hot).
 | core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI runs of fbbdf88 and e99642d) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
-| seq_wake through the OpenROAD flow (44 cells, 784 um2 of cells, fill) | 8 898 um2 | the flow's die, 94.33 x 94.33 um |
-| always-on gates (EN buffer, header inverter, clock AND, READY AND) | 31 um2 | the kit's Liberty areas (7.26 + 5.44 + 2 x 9.07 um2) |
-| **macro** | **about 65 700 um2 (0.066 mm2)** | sum; the plan's target was 0.06 mm2 |
+| seq_wake through the OpenROAD flow (44 cells, 775 um2 of cells, fill) | 8 710 um2 | the flow's die, 93.33 x 93.33 um (make flow with the clock stop, flow/seq_flow.tcl) |
+| always-on gates (EN buffer, header inverter, clock AND3, READY AND) | 34 um2 | the kit's Liberty areas (7.26 + 5.44 + 12.70 + 9.07 um2) |
+| **macro** | **about 65 600 um2 (0.066 mm2)** | sum; the plan's target was 0.06 mm2 |
 
 The rule of the estimates: the drawn core takes 2.05 times its gate (W x L) and MIM plate
 area (38 920 um2 against 2 856 um2 of gates and 16 086 um2 of MIM in its schematic), and the

@@ -130,6 +130,18 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   is up and BIAS_OK starts low with the core (the wakeup bench's RST_INT is high from
   power-up, powerup_glitches 0), so the reset is applied; the reset test judges that scenario
   from BIAS_OK's first fall and prints when the outputs became known.
+- **With the clock stop (clk_en into a three-input clock AND) the supply bench's logic run
+  stopped on 'timestep too small' at 5.24 us at tt** (node xseq._09_, mid-count): the routed
+  netlist had changed (the falling-edge flop and its clock inverter), and this deck's stops
+  follow the netlist's round-off (Benches and simulation, the fifth attempt at the CI budget).
+  Trials of that run's deck alone at tt: a 1 fF capacitor on every node (cshunt 1e-15) ran
+  through (8.93 nA, 260 s), a 5 ns step limit ran through (8.77 nA, 276 s). Fix: the step
+  limit, which adds nothing to the circuit (benches/supply_logic.sp).
+- **The supply bench then refused the clock input's part, -0.9 fA**: with seq_wake's clock
+  stopped in the window, vdrv's current less the unloaded copy's is round-off of either sign.
+  Fix: supply_total takes that part as zero within 1 pA (meas/lib/figures.tcl, tcltest
+  figures-9.4); a part below -1 pA, and the macro's and the logic's parts at or below zero,
+  still fail.
 - **Icarus traps in the reset test**: the kit's Verilog models fail with -gspecify ("sorry:
   ifnone with an edge-sensitive path"), so they run without it; `until` is a SystemVerilog
   keyword; a `case` on a string fails in vvp ("%cmp/u operand width mismatch"), `if`/`else`
