@@ -4,7 +4,7 @@
 * step is held to 2 ns so that the clock and its harmonics up to 8 MHz are resolved.
 * meas/spur.tcl reports 20 log(20 mV / largest differential tone at k x 2 MHz, k = 1..4)
 * over the last 20 us of the 70 us record (40 clock periods; the window must start 10 us
-* or more after READY, which rises near 34 us). With identical halves only mismatch turns
+* or more after READY, which rises near 18.5 us). With identical halves only mismatch turns
 * the common-mode clock ripple differential: the project's row clock_spur_mismatch runs
 * this bench over fixed-seed mismatch samples; it also reports the integrators' release
 * step (RST_INT's fall), differential and common mode, which only mismatch makes
