@@ -40,23 +40,7 @@ main [info script] {
     }]
     set gdb [lmap z $h {db [cabs $z]}]
     set h0 [lindex $gdb 0]
-    set level [expr {$h0 - $drop}]
-    set fc ""
-    for {set i 1} {$i < [llength $f]} {incr i} {
-        set gb [lindex $gdb $i]
-        if {$gb <= $level} {
-            set ga [lindex $gdb [expr {$i - 1}]]
-            set fa [lindex $f [expr {$i - 1}]]
-            set fb [lindex $f $i]
-            set u [expr {$ga == $gb ? 0.0 : ($ga - $level) / ($ga - $gb)}]
-            set fc [expr {exp(log($fa) + $u * (log($fb) - log($fa)))}]
-            break
-        }
-    }
-    if {$fc eq ""} {
-        error "the gain never falls [format %.4g $drop] dB below [format %.4g $h0] dB\
-                (sweep to [format %.4g [lindex $f end]] Hz)"
-    }
+    set fc [corner_freq $f $gdb $drop line]
     if {[dict get $arg table] ne ""} {
         set lines [list "# frequency_hz gain_db phase_deg (meas/acgain.tcl, [file tail [dict get $arg raw]])"]
         set pi [expr {acos(-1.0)}]

@@ -157,6 +157,62 @@ test figures-6.7 {gain_at: outside the sweep} -body {
     gain_at {1e2 1e3} {{1 0} {1 0}} 2e3
 } -returnCodes error -match glob -result {*lies outside the sweep*}
 
+# ---- corner_freq, cm_window, vcm_load ------------------------------------------------------
+
+test figures-6.8 {corner_freq: the -3 dB point of a Butterworth on 20 points a decade, within 2e-4} -body {
+    set f {}
+    for {set k 0} {$k <= 60} {incr k} {lappend f [expr {1e3 * 10.0 ** ($k / 20.0)}]}
+    set q [expr {1 / sqrt(2.0)}]
+    lmap fc {100e3 83.3e3 117e3} {
+        near [corner_freq $f [lmap x $f {db [cabs [lp2 $x 0.9 [f0_of $fc $q] $q]]}] 3.0103] $fc 2e-4
+    }
+} -result {1 1 1}
+
+test figures-6.9 {corner_freq: two points or shape line, a straight line; never falling is an error} -body {
+    list [near [corner_freq {1e3 1e4} {0 -6} 3] [expr {sqrt(1e7)}] 1e-12] \
+         [near [corner_freq {1e3 1e4 1e5} {0 -6 -30} 3 line] [expr {sqrt(1e7)}] 1e-12] \
+         [expr {[corner_freq {1e3 1e4 1e5} {0 -6 -30} 3] > sqrt(1e7)}] \
+         [error_of {corner_freq {1e3 1e4 1e5} {0 -1 -2} 3}]
+} -match glob -result {1 1 1 {the gain never falls 3 dB below 0 dB*}}
+
+test figures-6.10 {cm_window: linear between the last run within the limits and the first beyond} -body {
+    # down: fc -3 % at -0.2 V (deviation 1.5), 0 at -0.1: -0.1667; up: H0 -0.1 dB at +0.1
+    # (0.5), -0.3 dB at +0.2 (1.5): +0.15; the runs in any order
+    set w [cm_window {0.1 0 -0.1 0.2 -0.2} {-0.1 0 0 -0.3 0} {100e3 100e3 100e3 100e3 97e3}]
+    list [near [dict get $w down] [expr {0.1 + 0.1 / 1.5}] 1e-12] [near [dict get $w up] 0.15 1e-12] \
+         [near [dict get $w window] 0.15 1e-12] [dict get $w down_open] [dict get $w up_open]
+} -result {1 1 1 0 0}
+
+test figures-6.11 {cm_window: a side within the limits to the sweep's end is open, a lower bound} -body {
+    set w [cm_window {0 -0.1 -0.2 0.1} {0 0.05 0.1 -0.19} {100e3 101e3 101.9e3 99e3}]
+    list [dict get $w down] [dict get $w down_open] [near [dict get $w up] 0.1 1e-12] \
+         [dict get $w up_open] [dict get $w window]
+} -result {0.2 1 1 1 0.1}
+
+test figures-6.12 {cm_window: no run at VCM, or none on a side, is an error} -body {
+    list [error_of {cm_window {-0.1 0.1} {0 0} {1e5 1e5}}] [error_of {cm_window {0 0.1} {0 0} {1e5 1e5}}] \
+         [error_of {cm_window {0 0.1} {0} {1e5 1e5}}]
+} -result {{cm_window: no run at offset 0 (VCM itself)} {cm_window: no run below VCM} {cm_window: 2 offsets, 1 H0 and 2 fc}}
+
+test figures-6.13 {vcm_load: slope at zero, and the current that moves the node by dv each way} -body {
+    # 1 Mohm up to 3 nA drawn, then 2 Mohm; 1 Mohm pushed in: 2.5 mV at 2.5 nA pushed, 2.75 nA drawn
+    set i {-5e-9 -4e-9 -3e-9 -2e-9 -1e-9 0 1e-9 2e-9 3e-9}
+    set v [lmap x $i {expr {$x >= -3e-9 ? 0.4 + 1e6 * $x : 0.4 - 3e-3 + 2e6 * ($x + 3e-9)}}]
+    set l [vcm_load $i $v 2.5e-3]
+    list [near [dict get $l rout] 1e6 1e-9] [near [dict get $l load_source] 2.5e-9 1e-9] \
+         [near [dict get $l load_sink] 2.5e-9 1e-9] [near [dict get $l load] 2.5e-9 1e-9] \
+         [near [dict get [vcm_load $i $v 4e-3] load_sink] 3.5e-9 1e-9]
+} -result {1 1 1 1 1}
+
+test figures-6.14 {vcm_load: a sweep off zero; a side that never moves dv is open} -body {
+    set i {-3e-9 -1e-9 1e-9 3e-9}
+    set v [lmap x $i {expr {0.4 + 1e6 * $x}}]
+    set l [vcm_load $i $v 2e-3]
+    list [near [dict get $l rout] 1e6 1e-9] [near [dict get $l load] 2e-9 1e-9] \
+         [dict get [vcm_load $i $v 5e-3] sink_open] [near [dict get [vcm_load $i $v 5e-3] load] 3e-9 1e-9] \
+         [error_of {vcm_load {1e-9 2e-9 3e-9} {0 0 0} 1e-3}]
+} -result {1 1 1 1 {vcm_load: the sweep 1e-9 to 3e-9 A does not pass through 0}}
+
 # Loop gains T0/prod(1 + j f/p) on a sweep of 20 points a decade, 1 Hz to 1 GHz.
 proc sweep {} {
     set f {}

@@ -171,6 +171,30 @@ test noise-2.4 {fails when the ac file is no .ac} -body {
         {no complex plot}
 } -result {1 0 1}
 
+test noise-3.1 {the input CM window and VCM's load line} -body {
+    set r [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args cm=[case noise_cm.raw] \
+               vcm=[case noise_vcm.raw] vcm_node=v(vcm_h)]
+    list [near [fig $r cm_down_mv] 130 1e-3] [near [fig $r cm_up_mv] 110 1e-3] \
+         [near [fig $r cm_window_mv] 110 1e-3] [near [fig $r vcm_rout_kohm] 300 1e-3] \
+         [near [fig $r vcm_load_na_10mv] 24 1e-3] [near [fig $r dr_db] 29.846 1e-4] \
+         [string match *note:* [dict get $r err]]
+} -result {1 1 1 1 1 1 0}
+
+test noise-3.2 {a side within the limits over the sweep, and a load under dv, give notes} -body {
+    set r [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args cm=[case noise_cm.raw] \
+               vcm=[case noise_vcm.raw] vcm_node=vcm_h load_dv=40e-3]
+    list [fig $r vcm_load_na_40mv] [regexp {note: VCM load: under 40 mV over the whole sweep \(source} [dict get $r err]]
+} -result {54 1}
+
+test noise-3.3 {fails on vcm= without vcm_node=, and on a cm file without the runs} -body {
+    list [failed [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args vcm=[case noise_vcm.raw]] \
+              {needs vcm_node}] \
+         [failed [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args cm=[case ac.raw]] \
+              {fewer than three}] \
+         [failed [run noise.tcl noise=[case noise.raw] ac=[case ac.raw] {*}$ac_args cm=[case noise_cm.raw] \
+              vcm=[case noise_cm.raw] vcm_node=vcm_h] {no real plot}]
+} -result {{1 0 1} {1 0 1} {1 0 1}}
+
 # ---- pm --------------------------------------------------------------------------------
 
 test pm-1.1 {two- and three-pole loops, and one unwrapped past -180} -body {

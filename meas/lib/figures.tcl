@@ -324,6 +324,176 @@ proc ::tunella::meas::gain_at {f h fx} {
     return [expr {exp(log($ga) + $u * (log($gb) - log($ga)))}]
 }
 
+# ---- frequency response and the input common-mode window -------------------------------
+
+# corner_freq f gdb drop ?shape? -> the first frequency above the lowest at which the gain
+# gdb (dB) has fallen drop dB below its value at the lowest frequency: with shape parabola
+# (the default) on the parabola in log f through the two points beside it and the next one
+# (the one before at the sweep's end; the straight line where there are only two points),
+# with shape line on the straight line in dB against log f between the two. A sweep that
+# never falls that far is an error.
+proc ::tunella::meas::corner_freq {f gdb drop {shape parabola}} {
+    if {$shape ni {parabola line}} {
+        error "corner_freq: shape is parabola or line, not '$shape'"
+    }
+    set n [llength $f]
+    if {$n < 2 || [llength $gdb] != $n} {
+        error "the sweep has fewer than two points, or gains and frequencies differ in number"
+    }
+    if {!([lindex $f 0] > 0)} {
+        error "the sweep starts at [lindex $f 0] Hz: not above zero"
+    }
+    set level [expr {[lindex $gdb 0] - $drop}]
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $gdb $i] <= $level} break
+    }
+    if {$i == $n} {
+        error "the gain never falls [format %.4g $drop] dB below [format %.4g [lindex $gdb 0]] dB\
+                (sweep to [format %.4g [lindex $f end]] Hz)"
+    }
+    set xa [expr {log([lindex $f [expr {$i - 1}]])}]
+    set xb [expr {log([lindex $f $i])}]
+    set ga [lindex $gdb [expr {$i - 1}]]
+    set gb [lindex $gdb $i]
+    set u [expr {$ga == $gb ? 0.0 : double($ga - $level) / ($ga - $gb)}]
+    set x [expr {$xa + $u * ($xb - $xa)}]
+    if {$n >= 3 && $shape eq "parabola"} {
+        set k [expr {$i + 1 < $n ? $i + 1 : $i - 2}]
+        set xs [list $xa $xb [expr {log([lindex $f $k])}]]
+        set gs [list $ga $gb [lindex $gdb $k]]
+        # bisection on the parabola between the two points beside the crossing
+        set lo $xa
+        set hi $xb
+        for {set m 0} {$m < 60} {incr m} {
+            set mid [expr {($lo + $hi) / 2.0}]
+            if {[Parabola $xs $gs $mid] > $level} {
+                set lo $mid
+            } else {
+                set hi $mid
+            }
+        }
+        set x [expr {($lo + $hi) / 2.0}]
+    }
+    return [expr {exp($x)}]
+}
+
+# the parabola through three points (xs, ys), at x (Lagrange)
+proc ::tunella::meas::Parabola {xs ys x} {
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    return [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# cm_window offsets h0_db fc ?fc_tol? ?h0_tol_db? -> dict down up window down_open up_open.
+# One run per input common-mode offset (V from VCM; one of them 0): its H0 in dB and its fc.
+# A run's deviation is the larger of |fc/fc(0) - 1| / fc_tol and |H0 - H0(0)| / h0_tol_db.
+# Going out from 0 on each side, the extent is the offset at which the deviation first
+# reaches 1, linear between the last run within the limits and the first beyond them; a
+# side on which every run stays within them gives its farthest offset (side_open 1: a lower
+# bound). window is the smaller extent; all three in V, extents positive.
+proc ::tunella::meas::cm_window {offsets h0 fc {fc_tol 0.02} {h0_tol 0.2}} {
+    if {[llength $h0] != [llength $offsets] || [llength $fc] != [llength $offsets]} {
+        error "cm_window: [llength $offsets] offsets, [llength $h0] H0 and [llength $fc] fc"
+    }
+    set runs [lsort -real -index 0 [lmap o $offsets h $h0 f $fc {list $o $h $f}]]
+    set zero [lsearch -exact [lmap r $runs {expr {abs([lindex $r 0]) < 1e-9}}] 1]
+    if {$zero < 0} {
+        error "cm_window: no run at offset 0 (VCM itself)"
+    }
+    if {$zero == 0 || $zero == [llength $runs] - 1} {
+        error "cm_window: no run [expr {$zero == 0 ? {below} : {above}}] VCM"
+    }
+    lassign [lindex $runs $zero] - h00 fc0
+    if {!($fc0 > 0)} {
+        error "cm_window: fc at VCM is $fc0"
+    }
+    set dev [lmap r $runs {
+        lassign $r - h f
+        expr {max(abs($f / $fc0 - 1.0) / $fc_tol, abs($h - $h00) / $h0_tol)}
+    }]
+    set result {}
+    foreach side {down up} step {-1 1} {
+        set i $zero
+        set extent ""
+        while {1} {
+            set j [expr {$i + $step}]
+            if {$j < 0 || $j >= [llength $runs]} break
+            set dj [lindex $dev $j]
+            if {$dj >= 1.0} {
+                set di [lindex $dev $i]
+                set oi [lindex $runs $i 0]
+                set oj [lindex $runs $j 0]
+                set extent [expr {abs($oi + (1.0 - $di) / ($dj - $di) * ($oj - $oi))}]
+                break
+            }
+            set i $j
+        }
+        dict set result ${side}_open [expr {$extent eq ""}]
+        if {$extent eq ""} {
+            set extent [expr {abs([lindex $runs $i 0])}]
+        }
+        dict set result $side $extent
+    }
+    dict set result window [expr {min([dict get $result down], [dict get $result up])}]
+    return $result
+}
+
+# vcm_load i v dv -> dict rout load load_sink load_source sink_open source_open. A swept
+# current i into a node (A, ascending, through 0) and the node's voltage v: rout is the slope
+# dv/di between the two points beside i = 0 (ohm); load_sink (i < 0: the node sources current
+# to a load) and load_source (i > 0) are the least |i| at which |v - v(0)| reaches dv (linear
+# between points), or the sweep's end on that side (side_open 1: a lower bound); load is the
+# smaller of the two.
+proc ::tunella::meas::vcm_load {i v dv} {
+    set n [llength $i]
+    if {$n < 3 || [llength $v] != $n} {
+        error "vcm_load: the sweep has fewer than three points, or currents and voltages differ in number"
+    }
+    for {set k 1} {$k < $n} {incr k} {
+        if {!([lindex $i $k] > [lindex $i [expr {$k - 1}]])} {
+            error "vcm_load: the swept current does not rise at point $k"
+        }
+    }
+    if {!([lindex $i 0] < 0 && [lindex $i end] > 0)} {
+        error "vcm_load: the sweep [lindex $i 0] to [lindex $i end] A does not pass through 0"
+    }
+    set k [locate $i 0.0]
+    if {[lindex $i $k] == 0.0} {
+        set v0 [lindex $v $k]
+        set a [expr {$k - 1}]
+        set b [expr {$k + 1}]
+    } else {
+        set v0 [value_at $i $v 0.0]
+        set a $k
+        set b [expr {$k + 1}]
+    }
+    set rout [expr {([lindex $v $b] - [lindex $v $a]) / ([lindex $i $b] - [lindex $i $a])}]
+    set result [dict create rout $rout]
+    foreach side {sink source} start [list $a $b] step {-1 1} {
+        set prev [list 0.0 0.0]
+        set load ""
+        for {set m $start} {$m >= 0 && $m < $n} {incr m $step} {
+            set x [expr {abs([lindex $i $m])}]
+            set d [expr {abs([lindex $v $m] - $v0)}]
+            if {$d >= $dv} {
+                lassign $prev xp dp
+                set load [expr {$xp + ($dv - $dp) / ($d - $dp) * ($x - $xp)}]
+                break
+            }
+            set prev [list $x $d]
+        }
+        dict set result ${side}_open [expr {$load eq ""}]
+        if {$load eq ""} {
+            set load [lindex $prev 0]
+        }
+        dict set result load_$side $load
+    }
+    dict set result load [expr {min([dict get $result load_sink], [dict get $result load_source])}]
+    return $result
+}
+
 # ---- stability -------------------------------------------------------------------------
 
 # phase_margin f T -> dict pm fc reason. T is the loop gain, complex at each frequency,

@@ -25,6 +25,12 @@
 #   noise.raw        .noise plots: flat 1 uV/sqrt(Hz) (446.09 uV rms over 1 to 200 kHz)
 #                    and 0.5 uV/sqrt(Hz)*sqrt(1 + 10 kHz/f) (250.99 uV rms)
 #   ac.raw           ASCII .ac: Butterworth 100 kHz, H0 0.98, for |H(1 kHz)|
+#   noise_cm.raw     .ac runs of a Butterworth 100 kHz with the input CM moved from VCM by
+#                    cm_offset (0, then -50 to -200 mV, then +50 to +200 mV, 50 mV steps):
+#                    below -50 mV fc falls 2 % per 80 mV, above +50 mV H0 falls 0.2 dB per
+#                    60 mV: cm_down_mv 130, cm_up_mv 110, cm_window_mv 110
+#   noise_vcm.raw    .dc of a current into VCM, -100 to +100 nA in 2 nA steps: 300 kohm,
+#                    steeper (1 Mohm) past 20 nA drawn out: 10 mV at 24 nA drawn, 33.3 nA in
 #   pm.raw           two AC plots of loop gains T0/prod(1 + s/p) (see make_pm)
 #   wakeup.raw       power-up: EN at 1.135 us, tails settle (1 %) at 8.5 and 11.5 us,
 #                    common mode (10 mV) at 10.5 us, READY at 33.135 us, RST falls at
@@ -443,6 +449,40 @@ proc small_plots {} {
     return [list $tran $ac]
 }
 
+proc make_cm {} {
+    global GEN
+    set f {}
+    for {set k 0} {$k <= 120} {incr k} {
+        lappend f [expr {1e3 * 10.0 ** ($k / 40.0)}]
+    }
+    set q [expr {1 / sqrt(2.0)}]
+    set plots {}
+    foreach o {0 -0.05 -0.1 -0.15 -0.2 0.05 0.1 0.15 0.2} {
+        set fc [expr {100e3 * (1.0 - 0.02 * max(0.0, (-$o - 0.05) / 0.08))}]
+        set h0 [expr {0.98 * 10.0 ** (-0.2 * max(0.0, ($o - 0.05) / 0.06) / 20.0)}]
+        set h [lmap x $f {lp2 $x $h0 [f0_of $fc $q] $q}]
+        lappend plots [dict create title "$GEN: CM window case, offset $o V" \
+            plotname "AC Analysis" complex 1 \
+            names {frequency v(inp) v(inn) v(outp) v(outn) cm_offset} \
+            types {frequency voltage voltage voltage voltage voltage} \
+            columns [list [lmap x $f {list $x 0.0}] [lmap x $f {list 0.5 0.0}] \
+                         [lmap x $f {list -0.5 0.0}] \
+                         [lmap z $h {list [expr {0.5 * [lindex $z 0]}] [expr {0.5 * [lindex $z 1]}]}] \
+                         [lmap z $h {list [expr {-0.5 * [lindex $z 0]}] [expr {-0.5 * [lindex $z 1]}]}] \
+                         [lmap x $f [list list $o 0.0]]]]
+    }
+    write_raw noise_cm.raw binary {*}$plots
+    set i {}
+    set v {}
+    for {set k -50} {$k <= 50} {incr k} {
+        set x [expr {2e-9 * $k}]
+        lappend i $x
+        lappend v [expr {$x >= -20e-9 ? 0.45 + 300e3 * $x : 0.45 - 6e-3 + 1e6 * ($x + 20e-9)}]
+    }
+    write_raw noise_vcm.raw binary [dict create title "$GEN: VCM load case" \
+        plotname "DC transfer characteristic" complex 0 names {i-sweep v(vcm_h)} \
+        types {current voltage} columns [list $i $v]]
+}
 proc make_small {} {
     global GEN
     lassign [small_plots] tran ac
@@ -527,6 +567,7 @@ make_corner corner_q12.raw 100e3 1.2 0.95
 make_hd3
 make_spur
 make_noise
+make_cm
 make_pm
 make_wakeup
 make_wakeup wakeup_glitch.raw 1

@@ -61,6 +61,20 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   there. Fix: an NMOS diode 2 x (0.15/10) fed with 0.1 uA: 0.45 / 0.51 / 0.40 V at tt / ss 0 C
   / ff 70 C.
 
+- **The input common-mode window was VCM -110 / +77 mV, and VCM a 1.1 to 1.25 Mohm pin (RV-9).**
+  Failing case, the noise bench's CM runs on the extracted core of commit 3fa2119 (v 4/10 into
+  the 3 x (0.3/10) NMOS diode, gm_cell unchanged; `signoff sim signoff/tunella.toml noise`,
+  held bias, .ac with the input CM moved in 20 mV steps to +-240 mV): cm_window_mv 203.5 / 76.95
+  / 110.3 at tt / slow_cold / fast_hot (down side 203.5 / over 240 / 110.3 mV, up side over 240 /
+  76.95 / over 240 mV); VCM 0.4592 / 0.5114 / 0.4146 V; vcm_rout_kohm 1152 / 1101 / 1246,
+  vcm_load_na_10mv 8.54 / 8.98 / 7.96 (the slow_cold and fast_hot runs swept the load to
+  +-500 nA, tt to +-100 nA). Cause: above VCM the tail source runs out of VSD (VDDA - VCM -
+  VSG of the pair: 0.182 V at slow_cold, where the NMOS diode puts VCM highest while the PMOS
+  VSG and the low supply leave least room; H0 -0.2 dB at +77 mV, the tail's current); below
+  VCM the pair's own VSD (its VSG, 0.240 V at fast_hot, less the shift) runs out, which no VCM
+  level changes: fc -2 % at -110 mV at fast_hot (gm1's output conductance damps node 1). VCM
+  was a diode in moderate inversion at 0.11 uA, hence its resistance.
+
 ## Transconductor (gm_cell)
 
 - **CM loop phase margin 23 deg for one cell, 8 deg for three on node 1.** Cause: the
