@@ -52,12 +52,6 @@ N 220 600 220 680 {}
 N 120 520 220 520 {}
 N 580 90 580 0 {}
 N 580 150 580 300 {}
-N 760 200 780 200 {}
-N 780 200 780 150 {}
-N 780 150 760 150 {}
-N 760 170 760 150 {}
-N 760 150 760 0 {}
-N 760 230 760 300 {}
 N 960 200 980 200 {}
 N 980 200 980 150 {}
 N 980 150 960 150 {}
@@ -141,8 +135,6 @@ N 260 300 320 300 {}
 N 320 300 420 300 {}
 N 420 300 480 300 {}
 N 480 300 580 300 {}
-N 580 300 760 300 {}
-N 760 300 900 300 {}
 N 900 300 1100 300 {}
 N 1100 300 1300 300 {}
 N 1300 300 1500 300 {}
@@ -151,55 +143,38 @@ N 1700 300 1900 300 {}
 N 1900 300 2100 300 {}
 N 2100 300 2300 300 {}
 N 2300 300 2500 300 {}
-N 2560 230 2560 330 {}
-N 2560 330 2560 350 {}
-N 2560 410 2560 430 {}
-N 2560 490 2560 510 {}
-N 2560 380 2540 380 {}
-N 2560 460 2540 460 {}
-N 2560 540 2540 540 {}
-N 2540 540 2540 590 {}
-N 2540 590 2560 590 {}
-N 2560 570 2560 590 {}
-N 2560 590 2560 780 {}
-N 2540 380 2540 460 {}
-N 2540 460 2540 540 {}
-N 2600 380 2620 380 {}
-N 2600 460 2620 460 {}
-N 2600 540 2620 540 {}
-N 2620 330 2620 380 {}
-N 2620 380 2620 460 {}
-N 2620 460 2620 540 {}
-N 2560 330 2620 330 {}
-N 2620 330 2700 330 {}
-N 2700 330 2820 330 {}
-N 2700 330 2700 370 {}
-N 2700 430 2700 780 {}
-N 2820 460 2800 460 {}
-N 2800 460 2800 510 {}
-N 2800 510 2820 510 {}
-N 2820 490 2820 510 {}
-N 2820 510 2820 780 {}
-N 2820 330 2820 430 {}
-N 2820 330 2860 330 {}
-N 3020 400 3000 400 {}
-N 3000 400 3000 350 {}
-N 3000 350 3020 350 {}
-N 3020 370 3020 350 {}
-N 3020 350 3020 0 {}
-N 3020 520 3000 520 {}
-N 3000 520 3000 570 {}
-N 3000 570 3020 570 {}
-N 3020 550 3020 570 {}
-N 3020 570 3020 780 {}
-N 3020 430 3020 460 {}
-N 3020 460 3020 490 {}
-N 2860 460 3020 460 {}
-N 3060 400 3080 400 {}
-N 3080 400 3080 460 {}
-N 3080 460 3080 520 {}
-N 3080 520 3060 520 {}
-N 3080 460 3100 460 {}
+N 580 300 900 300 {}
+N 2560 230 2560 300 {}
+N 2560 300 2560 330 {}
+N 2560 300 2620 300 {}
+N 2620 300 2740 300 {}
+N 2520 360 2520 330 {}
+N 2520 330 2560 330 {}
+N 2560 390 2560 410 {}
+N 2520 440 2520 410 {}
+N 2520 410 2560 410 {}
+N 2560 470 2560 780 {}
+N 2560 360 2600 360 {}
+N 2560 440 2600 440 {}
+N 2600 360 2600 440 {}
+N 2600 440 2600 780 {}
+N 2520 440 2520 500 {}
+N 2520 500 2740 500 {}
+N 2740 500 2740 440 {}
+N 2840 370 2840 390 {}
+N 2840 450 2840 780 {}
+N 2780 270 2780 0 {}
+N 2780 330 2780 370 {}
+N 2780 370 2780 410 {}
+N 2780 370 2840 370 {}
+N 2840 370 2880 370 {}
+N 2780 300 2800 300 {}
+N 2800 300 2800 440 {}
+N 2780 440 2800 440 {}
+N 2800 440 2800 490 {}
+N 2800 490 2780 490 {}
+N 2780 470 2780 490 {}
+N 2780 490 2780 780 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 0 780 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=d1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
@@ -211,8 +186,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=mcb l=10u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=mca l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {ipin.sym} 120 520 0 0 {name=p3 lab=VBN_REF}
 C {sg13g2_pr/cap_cmim.sym} 580 120 2 0 {name=ct model=cap_cmim w=30u l=30u m=3 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 200 0 0 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {lab_pin.sym} 720 200 0 0 {name=l4 sig_type=std_logic lab=EN_A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 200 0 0 {name=t1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {opin.sym} 990 260 0 0 {name=p5 lab=ITAIL1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 200 0 0 {name=t2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
@@ -230,16 +203,16 @@ C {opin.sym} 2190 260 0 0 {name=p11 lab=ICM3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 200 0 0 {name=c4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {opin.sym} 2390 260 0 0 {name=p12 lab=ICM4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=v l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 360 0 0 {name=vr l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 440 0 0 {name=vs l=17u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2840 420 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 300 0 0 {name=vf l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 440 0 0 {name=vk l=17u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_wire.sym} 2620 300 0 0 {name=l14 sig_type=std_logic lab=vg}
+C {lab_wire.sym} 2740 500 0 0 {name=l15 sig_type=std_logic lab=vs}
+C {opin.sym} 2880 370 0 0 {name=p14 lab=VCM}
+C {ipin.sym} 3000 700 0 0 {name=p15 lab=EN_A}
 C {lab_wire.sym} 1290 300 0 0 {name=l13 sig_type=std_logic lab=vbpt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 380 0 1 {name=vn1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 460 0 1 {name=vn2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 540 0 1 {name=vn3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2700 400 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 460 0 1 {name=pd3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {opin.sym} 2860 330 0 0 {name=p14 lab=VCM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 400 0 1 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 520 0 1 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {ipin.sym} 3100 460 0 1 {name=p15 lab=EN_A}
 T {bias_dist: the I_PTAT copy into the alpha diode, the tail line vbpt to eight tails, and VCM} 0 -170 0 0 0.8 0.8 {}
 T {I_tail = I_PTAT/alpha, alpha = 2 (about 0.26 uA at 27 C); every tail one unit of the diode array.  Budget ~1.8 uA.  Ports: VDDA VSS EN_A VBN_REF ITAIL1..4 ICM1..4 VCM} 0 -100 0 0 0.4 0.4 {}
 T {alpha diode d1, d2 (10/10 each):
@@ -247,10 +220,7 @@ T {alpha diode d1, d2 (10/10 each):
 
 Ct 30 x 30 um m=3: 4 pF MIM to VDDA
 (3 units of 30 um), the tail line's
-ripple filter
-
-pd2 0.5/0.13: power-down, the
-tail line to VDDA} 380 330 0 0 0.28 0.28 {}
+ripple filter} 380 330 0 0 0.28 0.28 {}
 T {bias copy of M3: the same cascoded
 4 x (4/10) stack under a 40/1 ng=4
 cascode (RV-4: its drain at vbpt no
@@ -258,11 +228,17 @@ longer matters); top to bottom
 mcc, mcd, mccc, mcb, mca} 380 560 0 0 0.28 0.28 {}
 T {tails t1-t4 (ITAIL1..4, into each pair's common source) and c1-c4 (ICM1..4, the CMFB tails):
 10/10 units (100 um2, W >= 2 um: DR-6), I_PTAT/alpha each} 900 340 0 0 0.28 0.28 {}
-T {VCM: source v 4/10 (0.1 uA)
-into a 3 x (0.3/10) NMOS
-diode vn1-vn3 near its
-zero-TC point; cv 25.8 x 25.8 um
-to VSS} 2210 400 0 0 0.28 0.28 {}
-T {power-down: enb = not EN_A;
-pd3 0.3/0.13 pulls VCM
-to VSS} 2660 190 0 0 0.28 0.28 {}
+T {VCM (RV-9): the loads' cascode VGS plus about 0.16 V at every corner, which
+leaves the tails about 0.23 V at ss 0 C 1.08 V: 0.413 / 0.463 / 0.368 V, window
+203 / 123 / 108 mV (tt / slow_cold / fast_hot; the noise bench's cm_window_mv)
+v 4/10 (I_tail 0.4, 0.11 uA) into vr 0.7/1 on vs 0.25/17,
+both diodes: vg = V(vs) + VGS(vr); vs moderate inversion
+(W/L 1/68) tracks the NMOS cascode's VGS over corners
+vf 0.7/1 follows vg onto VCM; vk 0.25/17 (gate on vs, a copy
+of vs) sets its current: VCM = V(vs); output resistance 1/gm
+of vf, 0.25-0.29 Mohm (the 0.3/30 diode's: 1.1-1.25), 0.12 uA more
+cv 25.8 x 25.8 um MIM on VCM to VSS: VCM's own AC ground (on vg instead,
+the CM loops lost 6-8 deg: VCM couples into them through the cascodes)} 1700 560 0 0 0.28 0.28 {}
+T {EN_A: no device (RV-11). VDDA is clamped to VSS while EN
+is low, so switches on VDDA could never act (pd2 on vbpt,
+pd3 and its inverter on VCM went); the port stays} 2860 620 0 0 0.28 0.28 {}

@@ -9,9 +9,10 @@
 #   103.2 .. 111.0  channel: the four Cs switches right on the ta and tb pins; nine Metal4 tracks.
 #   111.0 .. 181.1  karray (turned 180, pins down at its right end) | gap (Metal2 from the logic) |
 #                   nmos (turned 180, pins down), and above it the small logic; right column:
-#                   VDDA, VSS, vbpt, VCM in Metal2 from the top strip to the channel.
-#   182.1 .. 199.6  prow, mirrored (VCM, VSS at its right end), pins up.
-#   199.6 .. 202.5  strip: Metal4 from the prow's VDDA, vbpt, VCM, VSS pins to the right column;
+#                   VDDA, VSS, vbpt in Metal2 from the top strip to the channel; vg from the strip
+#                   to the logic and VCM from the logic to the channel on one line, cut.
+#   182.1 .. 199.6  prow, mirrored (vg, VSS at its right end), pins up.
+#   199.6 .. 202.5  strip: Metal4 from the prow's VDDA, vbpt, vg, VSS pins to the right column;
 #                   the prow's pins go on up in Metal3 to the top edge as the ports.
 # Layers between blocks: horizontal Metal4 (channel, strip) or Metal3 (logic tracks), vertical
 # Metal3 (pins), Metal2 (long verticals); each vertical meets only its own net's track.
@@ -321,7 +322,7 @@ proc core_prow {} {
     set W [expr {2*$x0 + 13*$P}]
     set H [expr {2*$Y + 10.74}]
     set slots {V D C4 C2 T2 A T4 A T3 T1 C1 C3 D}
-    array set net {V VCM C1 ICM1 C2 ICM2 C3 ICM3 C4 ICM4 T1 ITAIL1 T2 ITAIL2 T3 ITAIL3 T4 ITAIL4 A vbpt}
+    array set net {V vg C1 ICM1 C2 ICM2 C3 ICM3 C4 ICM4 T1 ITAIL1 T2 ITAIL2 T3 ITAIL3 T4 ITAIL4 A vbpt}
     set i 0
     foreach s $slots {
         set x [expr {$x0 + $i*$P}]
@@ -593,9 +594,10 @@ set pdevs {
     st2 0.3 0.5 okx X s1          st1 0.3 0.5 s1 X VDDA         st5 0.3 0.5 s1 okx VSS 
     sh1 0.15 1 hm n1 vbp          sh2 0.15 1 hv n2 hm           my 1 1 Y hv VDDA
     iy1 0.45 0.5 oky Y VDDA       na1 0.3 0.13 okn okx VDDA     na2 0.3 0.13 okn oky VDDA
-    bo1 0.5 0.13 BIAS_OK okn VDDA ien1b 0.5 0.13 enbb EN_A VDDA pd2b 0.5 0.13 vbpt EN_A VDDA
+    bo1 0.5 0.13 BIAS_OK okn VDDA
 }
-# N row (bulk VSS), in the same order where the devices pair up; the VCM diode stack at the end
+# N row (bulk VSS), in the same order where the devices pair up; the VCM generator at the end
+# (vr on vs: the reference; vf the follower onto VCM, vk its current, a copy of vs)
 set ndevs {
     g1c 0.5 0.13 n1 CK1 g1m       g1d 0.5 0.13 g1m EN_A VSS     p1b 0.3 0.13 p1 n1 VSS
     g2c 0.5 0.13 n2 CK2 g2m       g2d 0.5 0.13 g2m EN_A VSS     p2b 0.3 0.13 p2 n2 VSS
@@ -604,15 +606,16 @@ set ndevs {
     st3 0.3 0.5 okx X s2          st4 0.3 0.5 s2 X VSS          st6 0.3 0.5 s2 okx VDDA 
     sy1 0.15 1 Y p1 ty            sy2 0.15 1 ty p2 tym          sy3 0.15 1 tym p2 VSS
     iy2 0.15 0.5 oky Y VSS        na3 0.3 0.13 okn okx nam      na4 0.3 0.13 nam oky VSS
-    bo2 0.3 0.13 BIAS_OK okn VSS  ien2b 0.3 0.13 enbb EN_A VSS  pd3 0.3 0.13 VCM enbb VSS
-    vn1 0.3 10 VCM VCM vn1        vn2 0.3 10 vn1 VCM vn2        vn3 0.3 10 vn2 VCM VSS
+    bo2 0.3 0.13 BIAS_OK okn VSS
+    vr 0.7 1 vg vg vs             vs 0.25 17 vs vs VSS          vf 0.7 1 VDDA vg VCM
+    vk 0.25 17 VCM vs VSS
 }
 # MIMs: name width height top-plate bottom-plate. cko and cky (2.6 x 6 um) load the detectors'
 # outputs, the last two, as tall as the row allows: the space to the right column is 7.4 um.
 set mims {cx 2 2 tx VSS  cxk 2 2 X VDDA  chm 8 8 hm VDDA  chv 8 8 hv VDDA  cy0 3.5 3.5 Y VSS
           cy 4.5 4.5 ty VSS  cko 2.6 6 okx VSS  cky 2.6 6 oky VSS}
 # logic tracks, bottom to top (NMOS-only nets low, PMOS-only nets high)
-set lnets {VSS g1m g2m inj tym nam vn1 vn2 VCM s2 ty VBN_REF enbr enbb p1 p2 CK1 CK2 EN_A n1 n2
+set lnets {VSS g1m g2m inj tym nam vs VCM vg s2 ty VBN_REF enbr p1 p2 CK1 CK2 EN_A n1 n2
            okx oky okn BIAS_OK X Y tx s1 vbp vbpt hm hv VDDA}
 
 # The logic block from (x0, y0): p-tap rail (VSS), NMOS row, one Metal3 track per net, PMOS row
@@ -648,7 +651,7 @@ proc core_logic {x0 y0 more} {
     }
     set xs [tracks metal3 $ys $conns]
     foreach net {X Y} {tag $net metal3 [expr {[dict get $xs $net] + 0.45}] [dict get $ys $net]}
-    puts [format "logic: x %.2f .. %.2f, y %.2f .. %.2f" $x0 [expr {max($xn,$xm)}] $y0 [expr {[lindex $ys end] + 10.1}]]
+    puts [format "logic: x %.2f .. %.2f (N row to %.2f, P row to %.2f), y %.2f .. %.2f" $x0 [expr {max($xn,$xm)}] $xn $xp $y0 [expr {[lindex $ys end] + 10.1}]]
     return $ys
 }
 
@@ -657,7 +660,7 @@ proc core_logic {x0 y0 more} {
 set kpins {VDDA 1.52 VR 2.94 vbp 4.36 VBN_REF 5.78 VSS 7.65}                    ;# karray, W 73.9
 set npins {VBN_REF 51.14 vbp 62.57 vbpt 18.17 VSS 90.68}                        ;# nmos, W 91.18
 set ppins {VDDA 139.46 VSS 0.5 ITAIL1 105.56 ITAIL2 49.06 ITAIL3 94.26 ITAIL4 71.66
-           ICM1 116.86 ICM2 37.76 ICM3 128.16 ICM4 26.46 VCM 3.86 vbpt 60.36}   ;# prow, W 153.7
+           ICM1 116.86 ICM2 37.76 ICM3 128.16 ICM4 26.46 vg 3.86 vbpt 60.36}   ;# prow, W 153.7
 set cpins {vbpt 111.0 VDDA 150.8 VCM 174.6 VSS 182.6}                           ;# caps (ta, tb below)
 
 proc core_top {} {
@@ -673,18 +676,21 @@ proc core_top {} {
     place core_nmos nmos $xn $yC 180
     place core_prow prow $xp $yp h
     # Metal2 lines: between karray and nmos (logic <-> channel; the clock pair 1.3 um from the
-    # bias pair), right of everything (strip <-> logic <-> channel)
+    # bias pair), right of everything (strip <-> logic <-> channel); the last one is cut at the
+    # logic: vg from the strip down to its logic track, VCM from its logic track to the channel
     set gap {vbp 74.4 VBN_REF 75.1 n1 76.4 n2 77.1}
-    set col {VDDA 188.5 VSS 189.3 vbpt 190.1 VCM 190.9}
+    set col {VDDA 188.5 VSS 189.3 vbpt 190.1 vg 190.9}
+    set xcut [dict get $col vg]
 
-    # strip over the prow: its pins go on up to the top edge (the ports); VDDA, vbpt, VCM, VSS
+    # strip over the prow: its port pins go on up to the top edge (vg only to the strip); VDDA, vbpt, vg, VSS
     # also along Metal4 to the right column
-    set ys [heights 200.2 {VDDA vbpt VCM VSS}]
+    set ys [heights 200.2 {VDDA vbpt vg VSS}]
     set conns {}
     foreach {net x} $ppins {
         set x [expr {$xp + 153.7 - $x}]
         set px($net) $x
-        R metal3 [expr {$x-0.5}] [expr {$yp+16.54}] [expr {$x+0.5}] $ytop
+        set yr [expr {$net eq "vg" ? [dict get $ys vg] + 0.15 : $ytop}]
+        R metal3 [expr {$x-0.5}] [expr {$yp+16.54}] [expr {$x+0.5}] $yr
         if {[dict exists $col $net]} {lappend conns [list $net $x [expr {$yp+17.04}] metal3]}
     }
     foreach {net x} $col {lappend conns [list $net $x "" metal2]}
@@ -694,7 +700,8 @@ proc core_top {} {
     # the logic above nmos; its exits: the gap, the right column, the ports on the right edge
     set more {}
     foreach {net x} [concat $gap $col] {lappend more [list $net $x "" metal2]}
-    foreach net {CK1 CK2 EN_A BIAS_OK} {lappend more [list $net 192.05 "" metal3]}
+    lappend more [list VCM $xcut "" metal2]
+    foreach net {CK1 CK2 EN_A BIAS_OK VCM} {lappend more [list $net 192.05 "" metal3]}
     array set YL [core_logic 79.5 [expr {$yC + 19.12 + 1.1}] $more]
 
     # channel: Cs switches on the ta and tb pins, mirror images about the VR riser (x 63.3): the
@@ -729,7 +736,14 @@ proc core_top {} {
     foreach {net x} $kpins {lappend conns [list $net [expr {73.9 - $x}] [expr {$yC+0.5}] metal3]}
     foreach {net x} $npins {lappend conns [list $net [expr {$xn + 91.18 - $x}] [expr {$yC+0.5}] metal3]}
     foreach {net x} $gap {lappend conns [list $net $x $YL($net) metal2]}
-    foreach {net x} $col {lappend conns [list $net $x $YS($net) metal2]}
+    foreach {net x} $col {
+        if {$net eq "vg"} {
+            R metal2 [expr {$x-0.15}] [expr {$YL(vg)-0.15}] [expr {$x+0.15}] [expr {$YS(vg)+0.15}]
+            lappend conns [list VCM $x $YL(VCM) metal2]
+        } else {
+            lappend conns [list $net $x $YS($net) metal2]
+        }
+    }
     lappend conns {VBN_REF 192.05 "" metal4}
     # order: VR and the clocks low, the bias lines high, supplies between
     set ych [heights 105.5 {VR VDDA n1 n2 VSS VCM vbpt vbp VBN_REF}]

@@ -74,6 +74,38 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   VCM the pair's own VSD (its VSG, 0.240 V at fast_hot, less the shift) runs out, which no VCM
   level changes: fc -2 % at -110 mV at fast_hot (gm1's output conductance damps node 1). VCM
   was a diode in moderate inversion at 0.11 uA, hence its resistance.
+  Fix (bias_dist, drawn in layout/core.tcl): VCM from a follower at the loads' need. v 4/10
+  feeds vr 0.7/1 on vs 0.25/17 (both diodes; vs, W/L 1/68 in moderate inversion, tracks the
+  NMOS cascode's VGS over the corners); vf 0.7/1 follows vg onto VCM with its current set by vk,
+  a copy of vs (0.12 uA more: the held noise bench's operating point at tt, 23.079 against
+  22.959 uA). VCM 0.4133 / 0.4627 / 0.3678 V: about 0.16 V over the cascodes'
+  VGS (0.306 / 0.203 V at slow_cold / fast_hot in the review's headroom figures), the loads'
+  VDS, and about 0.23 V of VSD left to the tails at slow_cold. After it, in `signoff sim` runs of the same
+  noise bench: cm_window_mv 203 / 122.6 / 108.4 (tt / slow_cold / fast_hot; slow_cold's is its
+  up side, the tail; fast_hot's its down side, the pair, which the VCM level cannot move),
+  vcm_rout_kohm 269.5 / 254.5 / 285.2, vcm_load_na_10mv 32.3 / 33.8 / 31.0; stability pm_deg
+  58.9 / 60.9 / 55.9; corner fc 99.954 / 96.880 / 103.605 kHz; hd3 48.03 / 46.51 / 50.31 dBc;
+  dr_db 44.15 / 44.86 / 43.22; wakeup at slow_cold 34.40 us; pdown at slow_cold 0.0247 nA, its
+  operating point converged. Three trials on the way (each a `signoff sim` run):
+  1. vs and vk 0.25/15, the MIM cv moved to vg (the layout kept its line): cm_window_mv 202.7 /
+     131.5 / 107.9, VCM 0.4013 / 0.4525 / 0.3533 V; but pm_deg fell to 54.0 / 56.8 / 49.8 (60.2 /
+     62.0 / 57.4 before).
+  2. vs and vk 0.25/17, VCM 15 mV higher (0.4627 V at slow_cold, 0.3678 at fast_hot), cv still on
+     vg: pm_deg 53.9 / 56.7 / 49.8, unchanged. With VCM an ideal source (the fast_hot stability
+     deck by hand) the same loop gave 60.6 deg: it was VCM's impedance, not its level. Cause: the
+     output common mode reaches VCM through the cascodes' and the CMFB reference devices' gate
+     capacitance, and the follower's 0.29 Mohm alone does not hold VCM at the loop's crossover
+     (0.77 MHz). Fix: cv back on VCM (the layout's right-hand Metal2 line cut at the logic: vg
+     above, VCM below): 58.9 / 60.9 / 55.9 deg.
+  3. The window's fast_hot side stays the pair's: 108.4 mV; widening it needs a larger VSG of the
+     pair at ff 70 C (a smaller W/L, which moves fc and the pair's slope factor, RV-8), left open.
+
+- **Power-down switches that could never act (RV-11).** pd2 (a PMOS from the tail line vbpt to
+  VDDA, gated by EN_A) and pd3 (an NMOS from VCM to VSS, gated by enb from the inverter ien1,
+  ien2 on VDDA) sat on VDDA, which the header clamps to VSS while EN is low: neither could ever
+  turn on. Fix: pd2, pd3 and the inverter dropped from bias_dist and layout/core.tcl (ien1b,
+  ien2b, pd2b and pd3 in its rows); EN_A drives no device in bias_dist now (the port stays for
+  the interface). DRC and LVS clean (`signoff run signoff/core.toml --only drc,lvs`).
 
 ## Transconductor (gm_cell)
 
