@@ -85,8 +85,9 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   up side, the tail; fast_hot's its down side, the pair, which the VCM level cannot move),
   vcm_rout_kohm 269.5 / 254.5 / 285.2, vcm_load_na_10mv 32.3 / 33.8 / 31.0; stability pm_deg
   58.9 / 60.9 / 55.9; corner fc 99.954 / 96.880 / 103.605 kHz; hd3 48.03 / 46.51 / 50.31 dBc;
-  dr_db 44.15 / 44.86 / 43.22; wakeup at slow_cold 34.40 us; pdown at slow_cold 0.0247 nA, its
-  operating point converged. Three trials on the way (each a `signoff sim` run):
+  dr_db 44.15 / 44.86 / 43.22; wakeup at slow_cold 34.40 us; pdown 0.0247 / 13.46 nA at
+  slow_cold / fast_hot, its operating point converged; model fc_error_pct 0.181 at tt;
+  core.toml's startup iref_ratio 1.000011 / 1.000045 at slow_cold / fast_hot. Three trials on the way (each a `signoff sim` run):
   1. vs and vk 0.25/15, the MIM cv moved to vg (the layout kept its line): cm_window_mv 202.7 /
      131.5 / 107.9, VCM 0.4013 / 0.4525 / 0.3533 V; but pm_deg fell to 54.0 / 56.8 / 49.8 (60.2 /
      62.0 / 57.4 before).
