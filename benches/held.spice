@@ -2,7 +2,9 @@
 *
 * Included by the benches that run .op, .ac or .noise (noise, stability). The core (cell
 * core: ref_scbeta + bias_dist; clock running, enabled at 1.13 us) settles in a transient;
-* its VBN_REF, averaged over the last 10 us, is then put on the source vhold, which holds the
+* its VBN_REF, averaged over the last 10 us of a 35 us record (tail 1's mean there is within
+* 3 ppm of its mean over 40 to 50 us at slow_cold, the slowest corner: wakeup bench, signoff sim
+* of 637d3d6), is then put on the source vhold, which holds the
 * VBN_REF port of a second core that feeds the biquad under test. That copy has EN_A high,
 * both clock inputs high and RST low as DC: the held source sets its mirrors, so its bias
 * distribution carries the settled tail currents while its reference is static and its noise

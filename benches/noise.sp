@@ -31,8 +31,8 @@ cloadn_h outn_h 0 0.1p
 
 .control
 save v(vbn_c)
-tran 5n 50u 0 10n
-meas tran vbn_settled avg v(vbn_c) from=40u to=50u
+tran 5n 35u 0 10n
+meas tran vbn_settled avg v(vbn_c) from=25u to=35u
 alter vhold dc = vbn_settled
 * save everything again for the analyses of the held copy
 delete all
