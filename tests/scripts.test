@@ -347,3 +347,52 @@ test opcheck-1.4 {a missing log fails} -body {
 } -result {1 0 1}
 
 cleanupTests
+
+# ---- runcost ---------------------------------------------------------------------------
+
+# A signoff run's folder made here, in a temporary folder, with the files' times set.
+set runcost_tmp [file join [::tcltest::temporaryDirectory] runcost_cases]
+file delete -force $runcost_tmp
+proc runcost_tree {spec} {
+    set root [file join $::runcost_tmp tree[incr ::runcost_n]]
+    foreach {path start end} $spec {
+        set dir [file join $root {*}[split $path /]]
+        file mkdir $dir
+        foreach {name t} [list run.log.cmd $start run.log $end] {
+            if {$t eq ""} continue
+            close [open [file join $dir $name] w]
+            file mtime [file join $dir $name] $t
+        }
+    }
+    return $root
+}
+
+test runcost-1.1 {runs grouped by bench, their sums and the longest} -body {
+    set tree [runcost_tree {spec/corner/tt 1000 1180 spec/corner/slow_cold 1000 1200
+                            spec/pdown/fast_hot 1100 1240 faults/f1/spec/corner/tt 2000 2090}]
+    set out [file join $::runcost_tmp runcost.md]
+    set r [run runcost.tcl root=$tree out=$out]
+    set f [open $out]; set table [read $f]; close $f
+    list [fig $r runs] [fig $r run_s] [fig $r longest_s] \
+         [regexp {\| spec/corner \| 2 \| 380 \| 200 \|} $table] \
+         [regexp {\| faults/f1/spec/corner \| 1 \| 90 \| 90 \|} $table] \
+         [regexp {\| spec/pdown \| 1 \| 140 \| 140 \|} $table]
+} -result {4 610 200 1 1 1}
+
+test runcost-2.1 {fails on a run with no log} -body {
+    failed [run runcost.tcl root=[runcost_tree {spec/corner/tt 1000 1180 spec/hd3/tt 1000 {}}]] \
+        {run.log is missing}
+} -result {1 0 1}
+
+test runcost-2.2 {fails on a log older than its command file} -body {
+    failed [run runcost.tcl root=[runcost_tree {spec/corner/tt 1200 1100}]] {older}
+} -result {1 0 1}
+
+test runcost-2.3 {fails on a folder with no run, and on no folder} -body {
+    set empty [file join $::runcost_tmp empty]
+    file mkdir $empty
+    concat [failed [run runcost.tcl root=$empty] {no run}] \
+           [failed [run runcost.tcl root=$empty/nothing] {no folder}]
+} -result {1 0 1 1 0 1}
+
+file delete -force $runcost_tmp
