@@ -202,12 +202,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2140 200 0 0 {name=c3 l=10u w=10u ng=1 m=1 model=
 C {opin.sym} 2190 260 0 0 {name=p11 lab=ICM3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 200 0 0 {name=c4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {opin.sym} 2390 260 0 0 {name=p12 lab=ICM4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=v l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=v l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 360 0 0 {name=vr l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 440 0 0 {name=vs l=17u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 440 0 0 {name=vs l=34u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 2840 420 0 0 {name=cv model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 300 0 0 {name=vf l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 440 0 0 {name=vk l=17u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 440 0 0 {name=vk l=34u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_wire.sym} 2620 300 0 0 {name=l14 sig_type=std_logic lab=vg}
 C {lab_wire.sym} 2740 500 0 0 {name=l15 sig_type=std_logic lab=vs}
 C {opin.sym} 2880 370 0 0 {name=p14 lab=VCM}
@@ -229,14 +229,16 @@ mcc, mcd, mccc, mcb, mca} 380 560 0 0 0.28 0.28 {}
 T {tails t1-t4 (ITAIL1..4, into each pair's common source) and c1-c4 (ICM1..4, the CMFB tails):
 10/10 units (100 um2, W >= 2 um: DR-6), I_PTAT/alpha each} 900 340 0 0 0.28 0.28 {}
 T {VCM (RV-9): the loads' cascode VGS plus about 0.16 V at every corner, which
-leaves the tails about 0.23 V at ss 0 C 1.08 V: 0.413 / 0.463 / 0.368 V, window
-203 / 123 / 108 mV (tt / slow_cold / fast_hot; the noise bench's cm_window_mv)
-v 4/10 (I_tail 0.4, 0.11 uA) into vr 0.7/1 on vs 0.25/17,
+leaves the tails about 0.23 V at ss 0 C 1.08 V: 0.410 / 0.455 / 0.371 V, window
+203 / 129 / 109 mV (tt / slow_cold / fast_hot; the noise bench's cm_window_mv)
+v 2/10 (I_tail 0.2, 0.055 uA) into vr 0.7/1 on vs 0.25/34,
 both diodes: vg = V(vs) + VGS(vr); vs moderate inversion
-(W/L 1/68) tracks the NMOS cascode's VGS over corners
-vf 0.7/1 follows vg onto VCM; vk 0.25/17 (gate on vs, a copy
+(W/L 1/136) tracks the NMOS cascode's VGS over corners
+vf 0.7/1 follows vg onto VCM; vk 0.25/34 (gate on vs, a copy
 of vs) sets its current: VCM = V(vs); output resistance 1/gm
-of vf, 0.25-0.29 Mohm (the 0.3/30 diode's: 1.1-1.25), 0.12 uA more
+of vf, 0.44-0.49 Mohm; both branches at half the first cut's
+current (v 4/10, vs and vk 0.25/17: 0.25-0.29 Mohm): vs's density
+and VGS stay, vr's and vf's VGS fall alike, 0.11 uA less
 cv 25.8 x 25.8 um MIM on VCM to VSS: VCM's own AC ground (on vg instead,
 the CM loops lost 6-8 deg: VCM couples into them through the cascodes)} 1700 560 0 0 0.28 0.28 {}
 T {EN_A: no device (RV-11). VDDA is clamped to VSS while EN

@@ -288,7 +288,7 @@ proc core_nmos {} {
     pin VSS [expr {$W-1.0}] $yt $W $H
 }
 
-# ---- PMOS alpha row: V D C4 C2 T2 A T4 A T3 T1 C1 C3 D (10u/10u; V 4u/10u) --------------------
+# ---- PMOS alpha row: V D C4 C2 T2 A T4 A T3 T1 C1 C3 D (10u/10u; V 2u/10u) --------------------
 # T4 on the centroid of the diode A A, T2 and T3 symmetric about it (fc and Q first-order free of a
 # linear gradient), T1 one slot from T3; dummies at both ends. Drains straight up in Metal2 to the
 # pins, sources down to the n-tap strip; gate bars joined (vbpt). n-well with an n-tap ring
@@ -328,7 +328,7 @@ proc core_prow {} {
         set x [expr {$x0 + $i*$P}]
         set X($i) $x
         box values ${x}um ${Y}um ${x}um ${Y}um
-        magic::gencell sg13g2::sg13_lv_pmos p${i}_$s w [expr {$s eq "V" ? 4 : 10}] l 10 nf 1 guard 0 viagate 0
+        magic::gencell sg13g2::sg13_lv_pmos p${i}_$s w [expr {$s eq "V" ? 2 : 10}] l 10 nf 1 guard 0 viagate 0
         if {$s eq "D"} {
             R metal1 [expr {$x+0.31}] [expr {$Y+0.07}] [expr {$x+0.71}] [expr {$Y+10.67}]
             R metal1 [expr {$x+10.59}] [expr {$Y+0.07}] [expr {$x+10.99}] [expr {$Y+10.67}]
@@ -337,13 +337,13 @@ proc core_prow {} {
         V via1 [expr {$x+10.84}] [expr {$nt+$ring/2.0}]
         incr i
     }
-    # drains up to their pins (the second diode unit only to the gate bar)
+    # drains up to their pins (the second diode unit only to the gate bar; V's strip ends at 2.3)
     set yp [expr {$H-0.5}]
     set i 0
     foreach s $slots {
         set xd [expr {$X($i)+0.46}]
         if {$s ne "D" && !($s eq "A" && $i == 7)} {
-            R metal2 [expr {$xd-0.1}] [expr {$Y+4.0}] [expr {$xd+0.1}] $yp
+            R metal2 [expr {$xd-0.1}] [expr {$Y + ($s eq "V" ? 2.0 : 4.0)}] [expr {$xd+0.1}] $yp
             V via2 $xd $yp
         }
         if {![info exists pinx($s)]} {set pinx($s) $xd}
@@ -597,7 +597,8 @@ set pdevs {
     bo1 0.5 0.13 BIAS_OK okn VDDA
 }
 # N row (bulk VSS), in the same order where the devices pair up; the VCM generator at the end
-# (vr on vs: the reference; vf the follower onto VCM, vk its current, a copy of vs)
+# (vr on vs: the reference; vf the follower onto VCM, vk its current, a copy of vs). vs itself
+# (0.25/34, as vk) is too long for this row: it lies above the logic's MIMs (core_top).
 set ndevs {
     g1c 0.5 0.13 n1 CK1 g1m       g1d 0.5 0.13 g1m EN_A VSS     p1b 0.3 0.13 p1 n1 VSS
     g2c 0.5 0.13 n2 CK2 g2m       g2d 0.5 0.13 g2m EN_A VSS     p2b 0.3 0.13 p2 n2 VSS
@@ -607,8 +608,7 @@ set ndevs {
     sy1 0.15 1 Y p1 ty            sy2 0.15 1 ty p2 tym          sy3 0.15 1 tym p2 VSS
     iy2 0.15 0.5 oky Y VSS        na3 0.3 0.13 okn okx nam      na4 0.3 0.13 nam oky VSS
     bo2 0.3 0.13 BIAS_OK okn VSS
-    vr 0.7 1 vg vg vs             vs 0.25 17 vs vs VSS          vf 0.7 1 VDDA vg VCM
-    vk 0.25 17 VCM vs VSS
+    vr 0.7 1 vg vg vs             vf 0.7 1 VDDA vg VCM          vk 0.25 34 VCM vs VSS
 }
 # MIMs: name width height top-plate bottom-plate. cko and cky (2.6 x 6 um) load the detectors'
 # outputs, the last two, as tall as the row allows: the space to the right column is 7.4 um.
@@ -701,6 +701,18 @@ proc core_top {} {
     set more {}
     foreach {net x} [concat $gap $col] {lappend more [list $net $x "" metal2]}
     lappend more [list VCM $xcut "" metal2]
+    # vs (the VCM generator's diode, 0.25/34) above the logic's MIMs, under the prow: its source
+    # on the prow's p-tap ring (VSS), its drain and gate joined in Metal2 and taken to the right,
+    # then down in Metal4 (x 186.6, right of the MIMs and of the N row) to its logic track
+    set yvs [expr {$yp - 1.5}]
+    lassign [srow nmos {vs 0.25 34 vs vs VSS} 149.45 $yvs -1 VSS [expr {$yp+0.3}]] xe cv
+    set xvs 186.6
+    foreach c $cv {lassign $c net x y; lappend jy $y; lappend jx $x}
+    set yj [tcl::mathfunc::min {*}$jy]
+    R metal2 [expr {[lindex $jx 0]-0.15}] [expr {$yj-0.15}] [expr {[lindex $jx 0]+0.15}] [expr {[tcl::mathfunc::max {*}$jy]+0.15}]
+    R metal2 [expr {[lindex $jx 0]-0.15}] [expr {$yj-0.15}] [expr {$xvs+0.15}] [expr {$yj+0.15}]
+    vias metal2 metal4 $xvs $yj
+    lappend more [list vs $xvs $yj metal4]
     foreach net {CK1 CK2 EN_A BIAS_OK VCM} {lappend more [list $net 192.05 "" metal3]}
     array set YL [core_logic 79.5 [expr {$yC + 19.12 + 1.1}] $more]
 
