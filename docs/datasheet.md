@@ -27,7 +27,7 @@ current are those of the CI runs of fbbdf88 and 52bd5d1 too.
 | EN | input | VDD | 1: on; 0: power-down (header off, VDDA clamped to VSS, READY low) |
 | INP, INN | input | VDDA | differential input, common mode at VCM; 20 mV peak differential for the HD3 row |
 | OUTP, OUTN | output | VDDA | differential output, common mode held at VCM; each side is designed for 0.1 pF (see fc against load) |
-| VCM | output | VDDA | the common-mode voltage for the driving stage: 0.37 to 0.46 V over the corners (0.41 V at tt), about 0.27 Mohm; see Input common mode and VCM |
+| VCM | output | VDDA | the common-mode voltage for the driving stage: 0.37 to 0.46 V over the corners (0.41 V at tt), about 0.47 Mohm; see Input common mode and VCM |
 | READY | output | VDD | 1: the filter is settled and usable; low whenever EN is low (isolated by an AND with EN) |
 
 ## Input common mode and VCM
@@ -37,14 +37,14 @@ within the window below, in which fc stays within 2 % and H0 within 0.2 dB of th
 VCM; VCM carries a DC load of the current shown, either way, for a 10 mV shift. Figures from
 the noise bench (held bias, .ac with the input common mode moved in 20 mV steps to +-240 mV, a
 .dc current into VCM; `signoff sim signoff/tunella.toml noise --corner CORNER` on 2026-12-26,
-the extracted core of the commit that brought this section):
+the extracted core of 76374e1, the VCM generator at half current):
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VCM | 0.413 V | 0.463 V | 0.368 V |
-| input CM window below / above VCM | 203 / over 240 mV | over 240 / 123 mV | 108 / over 240 mV |
-| VCM output resistance | 270 kohm | 255 kohm | 285 kohm |
-| DC load on VCM for 10 mV | 32 nA | 34 nA | 31 nA |
+| VCM | 0.410 V | 0.455 V | 0.371 V |
+| input CM window below / above VCM | 203 / over 240 mV | over 240 / 129 mV | 109 / over 240 mV |
+| VCM output resistance | 469 kohm | 444 kohm | 491 kohm |
+| DC load on VCM for 10 mV | 18 nA | 19 nA | 18 nA |
 
 The window's upper edge is the tail sources' VSD (least at slow_cold, 1.08 V), its lower edge
 the input pair's own VSD (least at fast_hot). While EN is low VCM is not driven (VDDA is

@@ -101,6 +101,23 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   3. The window's fast_hot side stays the pair's: 108.4 mV; widening it needs a larger VSG of the
      pair at ff 70 C (a smaller W/L, which moves fc and the pair's slope factor, RV-8), left open.
 
+- **The follower VCM generator put the active supply current over the 4.5 uA aim at tt.** Failing
+  case: v 4/10, vs and vk 0.25/17 (0.11 uA in each branch) on the extracted core of 2b6730d:
+  `signoff sim signoff/tunella.toml supply --corner tt` idd_ua 4.5650 (idd_macro_ua 4.5563). Fix
+  (bias_dist, drawn in layout/core.tcl): both branches at half current with VCM's level kept: v
+  2/10 (the tail's W/L over 5), vs and vk 0.25/34 (the same current density, so vs's VGS stays),
+  vr and vf unchanged (both at half current, their VGS fall alike). vs no longer fits the logic's
+  N row: it lies above the logic's MIMs under the prow, its source on the prow's p-tap ring, its
+  line down in Metal4 right of the MIMs; DRC and LVS clean (`signoff run signoff/core.toml --only
+  drc,lvs`). After it, on the extracted core of 76374e1, each a `signoff sim signoff/tunella.toml`
+  run: supply at tt idd_ua 4.4563 (idd_macro_ua 4.4475), 0.109 uA less; noise cm_window_mv 202.9 /
+  129.3 / 108.5 (tt / slow_cold / fast_hot; before, the note above: 203 / 122.6 / 108.4), VCM
+  0.4102 / 0.4547 / 0.3706 V (0.4133 / 0.4627 / 0.3678), vcm_rout_kohm 468.8 / 443.7 / 491.3
+  (269.5 / 254.5 / 285.2), vcm_load_na_10mv 18.09 / 18.84 / 17.59 (32.3 / 33.8 / 31.0); stability
+  pm_deg 59.38 / 61.30 / 56.41 (58.9 / 60.9 / 55.9), its least the node-1 loop at fast_hot. The
+  MIM cv on VCM keeps the CM loops' margin although the follower's resistance nearly doubled.
+  slow_cold's window grew (VCM 8 mV lower leaves the tail more VSD); fast_hot's stays the pair's.
+
 - **Power-down switches that could never act (RV-11).** pd2 (a PMOS from the tail line vbpt to
   VDDA, gated by EN_A) and pd3 (an NMOS from VCM to VSS, gated by enb from the inverter ien1,
   ien2 on VDDA) sat on VDDA, which the header clamps to VSS while EN is low: neither could ever
