@@ -238,6 +238,66 @@ test clockstop-2.4 {fails when READY does not rise again before the next event} 
         {does not rise again}
 } -result {1 0 1}
 
+# ---- ramp ------------------------------------------------------------------------------
+
+set ramp_args {vdda=vdda rst=rst ready=ready tails=i(vt1),vt2#branch bias_ok=bias_ok}
+
+test ramp-1.1 {a clean ramp: RST_INT at VDDA and READY low until released, READY once, late} -body {
+    set r [run ramp.tcl raw=[case ramp.raw] {*}$ramp_args]
+    # edges are 10 ns ramps crossed at half height; the tails' clock-period means settle at the
+    # end of the period 53.0 to 53.5 us
+    list [near [fig $r t_from_us] 12.5 1e-6] [near [fig $r t_release_us] 60.005 1e-6] \
+         [near [fig $r t_ready_us] 68.005 1e-6] [near [fig $r t_settle_us] 53.5 1e-6] \
+         [fig $r rst_low_v_max] [fig $r ready_high_v_max] [fig $r ready_rises] \
+         [near [fig $r ready_margin_us] 14.505 1e-6] [near [fig $r t_bias_ok_us] 40.005 1e-6] \
+         [near [fig $r vdda_bias_ok_v] 0.9601 1e-4] [fig $r bias_ok_rises]
+} -result {1 1 1 1 0 0 1 1 1 1 1}
+
+test ramp-1.2 {RST_INT dropped for 0.1 us at VDDA 0.72 V, or sagging 0.15 V under VDDA} -body {
+    set g [run ramp.tcl raw=[case ramp.raw] {*}[string map {rst=rst rst=rst_glitch} $ramp_args]]
+    set s [run ramp.tcl raw=[case ramp.raw] {*}[string map {rst=rst rst=rst_sag} $ramp_args]]
+    list [near [fig $g rst_low_v_max] 0.7224 1e-3] [near [fig $s rst_low_v_max] 0.15 1e-3]
+} -result {1 1}
+
+test ramp-1.3 {a READY pulse before its rise is seen and counted} -body {
+    set r [run ramp.tcl raw=[case ramp.raw] {*}[string map {ready=ready ready=ready_early} $ramp_args]]
+    list [near [fig $r ready_high_v_max] 1.2 1e-6] [fig $r ready_rises] \
+         [near [fig $r t_ready_us] 68.005 1e-6]
+} -result {1 2 1}
+
+test ramp-1.4 {READY before the tails settle gives a negative margin} -body {
+    set r [run ramp.tcl raw=[case ramp.raw] {*}[string map {ready=ready ready=ready_soon} $ramp_args]]
+    near [fig $r ready_margin_us] -8.495 1e-6
+} -result 1
+
+test ramp-1.5 {BIAS_OK's last rise, and its rises counted} -body {
+    set r [run ramp.tcl raw=[case ramp.raw] {*}[string map {bias_ok=bias_ok bias_ok=bias_ok_twice} $ramp_args]]
+    list [near [fig $r t_bias_ok_us] 40.005 1e-6] [fig $r bias_ok_rises]
+} -result {1 2}
+
+test ramp-1.6 {without bias_ok, no BIAS_OK figures} -body {
+    set r [run ramp.tcl raw=[case ramp.raw] vdda=vdda rst=rst ready=ready tails=i(vt1)]
+    list [dict exists [dict get $r figures] t_bias_ok_us] [fig $r ready_rises]
+} -result {0 1}
+
+test ramp-2.1 {fails on a truncated raw file} -body {
+    failed [run ramp.tcl raw=[case trunc_ramp.raw] {*}$ramp_args] {truncated}
+} -result {1 0 1}
+
+test ramp-2.2 {fails when RST_INT never falls} -body {
+    failed [run ramp.tcl raw=[case ramp.raw] {*}[string map {rst=rst rst=vdda} $ramp_args]] \
+        {RST_INT never falls}
+} -result {1 0 1}
+
+test ramp-2.3 {fails when READY never rises} -body {
+    failed [run ramp.tcl raw=[case ramp.raw] {*}[string map {ready=ready ready=rst} $ramp_args]] \
+        {READY never rises}
+} -result {1 0 1}
+
+test ramp-2.4 {fails when VDDA never reaches the span's start} -body {
+    failed [run ramp.tcl raw=[case ramp.raw] {*}$ramp_args from=1.5] {never rises through 1.5 V}
+} -result {1 0 1}
+
 # ---- wakeup ----------------------------------------------------------------------------
 
 test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
@@ -281,22 +341,22 @@ test tempco-2.1 {fails on a value that is not a number} -body {
 # ---- every script ----------------------------------------------------------------------
 
 test all-1.1 {every script fails without its arguments} -body {
-    lmap script {corner hd3 spur noise wakeup clockstop pm tempco} {
+    lmap script {corner hd3 spur noise wakeup clockstop ramp pm tempco} {
         failed [run $script.tcl] {missing key}
     }
-} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test all-1.2 {every script fails on an unknown key} -body {
-    lmap script {corner hd3 spur noise wakeup clockstop pm tempco} {
+    lmap script {corner hd3 spur noise wakeup clockstop ramp pm tempco} {
         failed [run $script.tcl bogus=1] {unknown key 'bogus'}
     }
-} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 test all-1.3 {every script that reads a transient fails on a NaN in it} -body {
-    lmap script {corner hd3 spur wakeup} args [list $trans $trans $spur_args $wake_args] {
+    lmap script {corner hd3 spur wakeup ramp} args [list $trans $trans $spur_args $wake_args $ramp_args] {
         failed [run $script.tcl raw=[case nan_binary.raw] {*}$args] {NaN}
     }
-} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+} -result {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
 
 
 # ---- opcheck ----------------------------------------------------------------------------

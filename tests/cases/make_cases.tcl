@@ -38,6 +38,14 @@
 #                    tau 0.2 us: 3.06 %), released at 117 us (tail back from 117.3 us: within
 #                    1 % from 124 us; READY at 148 us); 3 % clock ripple on the tail; record
 #                    to 160 us. ready_stuck rises at 33 us and never falls.
+#   ramp.raw         VDDA ramps 0 to 1.2 V in 50 us (0.3 V at 12.5 us); RST_INT at VDDA until
+#                    60 us, READY from 68 us, BIAS_OK at VDDA from 40 us (VDDA 0.96 V); tail 1
+#                    5 % high from 50.25 us decaying with tau 2 us (clock-period means within 1 %
+#                    from 53.5 us), tail 2 with tau 1 us (from 52 us), 3 % clock ripple; record to
+#                    80 us. Variants: rst_glitch (RST_INT at 0 for 0.1 us at 30 us, VDDA 0.72 V),
+#                    rst_sag (RST_INT 0.15 V under VDDA), ready_early (a 0.2 us pulse at 30 us),
+#                    ready_soon (READY from 45 us), bias_ok_twice (also at VDDA from 20 to 25 us)
+#                    (make_ramp runs last, so that the cases above keep their random grids)
 #   trunc_*.raw      the cases above cut short (each script must fail on them)
 #   small_*.raw, lie_*.raw, nan_*.raw, inf_*.raw, not_raw.raw,
 #   trunc_header.raw small files for the reader's own tests
@@ -430,6 +438,43 @@ proc make_clockstop {} {
         types {time voltage voltage current} columns [columns $rows]]
 }
 
+proc make_ramp {} {
+    global pi GEN
+    set breaks {12.5e-6 20e-6 20.01e-6 25e-6 25.01e-6 30e-6 30.01e-6 30.1e-6 30.11e-6 30.2e-6
+                30.21e-6 40e-6 40.01e-6 45e-6 45.01e-6 50e-6 50.25e-6 60e-6 60.01e-6 68e-6 68.01e-6}
+    set t [time_grid 80e-6 10e-9 40e-9 $breaks]
+    set rows {}
+    foreach x $t {
+        set vdda [expr {1.2 * min($x, 50e-6) / 50e-6}]
+        set rst [expr {$vdda * (1.0 - [ramp $x 60e-6 1.0])}]
+        set glitch [expr {$rst * (1.0 - [ramp $x 30e-6 1.0] + [ramp $x 30.1e-6 1.0])}]
+        set sag [expr {max(0.0, $vdda - 0.15) * (1.0 - [ramp $x 60e-6 1.0])}]
+        set ready [ramp $x 68e-6 1.2]
+        set early [expr {$ready + [ramp $x 30e-6 1.2] - [ramp $x 30.2e-6 1.2]}]
+        set soon [ramp $x 45e-6 1.2]
+        set ok [expr {$vdda * [ramp $x 40e-6 1.0]}]
+        set twice [expr {$ok + $vdda * ([ramp $x 20e-6 1.0] - [ramp $x 25e-6 1.0])}]
+        # tails: up with VDDA from 20 us, 5 % high at 50.25 us, then back to 0.28 uA
+        set w [expr {2 * $pi * 2e6 * $x}]
+        if {$x < 50.25e-6} {
+            set e1 [expr {1.05 * max(0.0, $x - 20e-6) / 30.25e-6 - 1.0}]
+            set e2 $e1
+        } else {
+            set e1 [expr {0.05 * exp(-($x - 50.25e-6) / 2e-6)}]
+            set e2 [expr {0.05 * exp(-($x - 50.25e-6) / 1e-6)}]
+        }
+        set i1 [expr {-0.28e-6 * (1.0 + $e1 + 0.03 * sin($w))}]
+        set i2 [expr {-0.28e-6 * (1.0 + $e2 + 0.03 * sin($w + 1.0))}]
+        lappend rows [list $x $vdda $rst $glitch $sag $ready $early $soon $ok $twice $i1 $i2]
+    }
+    write_raw ramp.raw binary [dict create title "$GEN: supply-ramp case" \
+        plotname "Transient Analysis" complex 0 \
+        names {time v(vdda) v(rst) v(rst_glitch) v(rst_sag) v(ready) v(ready_early) v(ready_soon)
+               v(bias_ok) v(bias_ok_twice) i(vt1) vt2#branch} \
+        types {time voltage voltage voltage voltage voltage voltage voltage voltage voltage
+               current current} columns [columns $rows]]
+}
+
 # ---- small files for the reader -------------------------------------------------------
 
 proc small_plots {} {
@@ -542,3 +587,5 @@ write_truncated trunc_ac.raw ac.raw 0.5
 write_truncated trunc_pm.raw pm.raw 0.7
 make_ngspice
 make_oplogs
+make_ramp
+write_truncated trunc_ramp.raw ramp.raw 0.6
