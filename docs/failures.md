@@ -49,6 +49,21 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   0.3/0.5 um (schematic and core.tcl): the supply bench ran through at tt (idd 4.908 uA,
   t_ready 34.5 us); clockstop at tt then read 1.325 us from the clock stop to READY low
   (tail 93.2 %), 1.275 us from the forced loss (52.8 %) and 35.5 us from the restart to READY.
+- **With EN tied high and the supply ramped, BIAS_OK read 'good' before the reference ran
+  (review of the signed-off macro, RV-10).** benches/ramp.sp at commit bba32be (the design of
+  3fa2119; VDD 0 to the corner's supply in 50 us, clock swing following VDD, seq_wake in
+  d_cosim; `signoff sim signoff/tunella.toml ramp`): at fast_hot BIAS_OK sat at VDDA from before
+  VDDA = 0.3 V (11.7 us; tail 1 at 0.2 nA), RST_INT was released at 35.03 us and READY rose at
+  43.03 us, while the tails settled within 1 % only at 52.5 us: ready_margin_us -9.47 (row
+  ramp_ready_after_bias fails). At tt BIAS_OK rose three times, last at 24.41 us (VDDA 0.583 V,
+  tail 1 still at 0: the loop starts at about 0.66 V), READY 57.03 us against 52.0 us (+5.03
+  us); at slow_cold twice, last at 30.0 us (0.642 V), READY 62.53 us against 52.0 us (+10.53
+  us). The other rows held at all three (RST_INT at VDDA and READY at VSS from VDDA = 0.3 V,
+  READY once), but only because seq_wake's d_cosim view keeps its reset state at any supply
+  and the 48-cycle count outlasted the ramp; a shorter count or a slower ramp lets READY rise
+  with the bias unsettled. Cause: X and Y near 0.05 V at low VDDA read 'good' (each detector's
+  'bad' needs a current or a clock that is not there yet), and nothing in BIAS_OK looks at
+  VDDA.
 
 ## Bias distribution (bias_dist)
 
