@@ -203,32 +203,8 @@ N 2100 120 2100 140 {}
 N 2100 140 2100 160 {}
 N 2100 220 2100 250 {}
 N 2100 190 2120 190 {}
-N 1980 500 1960 500 {}
-N 1960 500 1960 550 {}
-N 1960 550 1980 550 {}
-N 1980 530 1980 550 {}
-N 1980 550 1980 860 {}
 N 1480 390 1980 390 {}
-N 1980 390 1980 470 {}
 N 1980 390 2020 390 {}
-N 2240 460 2220 460 {}
-N 2220 460 2220 410 {}
-N 2220 410 2240 410 {}
-N 2240 430 2240 410 {}
-N 2240 410 2240 0 {}
-N 2240 580 2220 580 {}
-N 2220 580 2220 630 {}
-N 2220 630 2240 630 {}
-N 2240 610 2240 630 {}
-N 2240 630 2240 860 {}
-N 2240 490 2240 500 {}
-N 2240 500 2240 550 {}
-N 2020 500 2240 500 {}
-N 2280 460 2300 460 {}
-N 2300 460 2300 520 {}
-N 2300 520 2300 580 {}
-N 2300 580 2280 580 {}
-N 2300 520 2320 520 {}
 N 2580 120 2600 120 {}
 N 2600 120 2600 70 {}
 N 2600 70 2580 70 {}
@@ -374,41 +350,67 @@ N 4640 150 4640 100 {}
 N 4640 100 4620 100 {}
 N 4620 120 4620 100 {}
 N 4620 100 4620 0 {}
-N 4480 440 4500 440 {}
-N 4500 440 4500 490 {}
-N 4500 490 4480 490 {}
-N 4480 470 4480 490 {}
-N 4480 490 4480 860 {}
 N 4480 340 4500 340 {}
 N 4500 340 4500 440 {}
 N 4480 180 4480 210 {}
 N 4480 210 4480 310 {}
 N 4620 180 4620 210 {}
 N 4480 210 4620 210 {}
-N 4620 210 4720 210 {}
 N 4480 370 4480 410 {}
 N 4440 150 4380 150 {}
 N 4440 440 4380 440 {}
 N 4380 150 4380 270 {}
 N 4380 270 4380 440 {}
 N 4280 270 4380 270 {}
-N 4780 150 4800 150 {}
-N 4800 150 4800 100 {}
-N 4800 100 4780 100 {}
-N 4780 120 4780 100 {}
-N 4780 100 4780 0 {}
-N 4780 270 4800 270 {}
-N 4800 270 4800 320 {}
-N 4800 320 4780 320 {}
-N 4780 300 4780 320 {}
-N 4780 320 4780 860 {}
-N 4740 150 4720 150 {}
-N 4720 150 4720 210 {}
-N 4720 210 4720 270 {}
-N 4720 270 4740 270 {}
-N 4780 180 4780 210 {}
-N 4780 210 4780 240 {}
-N 4780 210 4820 210 {}
+N 4860 150 4880 150 {}
+N 4880 150 4880 100 {}
+N 4880 100 4860 100 {}
+N 4860 120 4860 100 {}
+N 4860 100 4860 0 {}
+N 4860 270 4880 270 {}
+N 4880 270 4880 320 {}
+N 4880 320 4860 320 {}
+N 4860 300 4860 320 {}
+N 4860 320 4860 860 {}
+N 4820 150 4800 150 {}
+N 4800 150 4800 210 {}
+N 4800 210 4800 270 {}
+N 4800 270 4820 270 {}
+N 4860 180 4860 210 {}
+N 4860 210 4860 240 {}
+N 4860 210 4900 210 {}
+N 4620 210 4720 210 {}
+N 4720 210 4800 210 {}
+N 4720 180 4720 210 {}
+N 4720 150 4740 150 {}
+N 4740 150 4740 100 {}
+N 4740 100 4720 100 {}
+N 4720 120 4720 100 {}
+N 4720 100 4720 0 {}
+N 4480 470 4480 500 {}
+N 4480 560 4480 860 {}
+N 4480 440 4500 440 {}
+N 2140 310 2140 290 {}
+N 2140 290 2140 0 {}
+N 2140 340 2160 340 {}
+N 2160 340 2160 290 {}
+N 2160 290 2140 290 {}
+N 2140 370 2140 400 {}
+N 2140 400 2280 400 {}
+N 2140 430 2160 430 {}
+N 2280 430 2300 430 {}
+N 2100 460 2140 460 {}
+N 2140 460 2280 460 {}
+N 2280 460 2380 460 {}
+N 2140 460 2140 520 {}
+N 2140 550 2160 550 {}
+N 2140 580 2140 600 {}
+N 2140 600 2140 620 {}
+N 2140 600 2240 600 {}
+N 2140 650 2160 650 {}
+N 2140 680 2140 860 {}
+N 2240 660 2240 860 {}
+N 2380 520 2380 860 {}
 C {iopin.sym} -60 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} -60 860 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 170 0 0 {name=g1a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
@@ -462,11 +464,7 @@ C {sg13g2_pr/cap_cmim.sym} 2180 90 2 0 {name=csb model=cap_cmim w=29.6u l=29.6u 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 190 2 1 {name=sb1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2060 190 0 0 {name=l20 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2120 190 0 1 {name=l21 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 1 {name=pd2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {opin.sym} 2020 390 0 0 {name=p22 lab=VBN_REF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 460 0 1 {name=ien1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 580 0 1 {name=ien2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {lab_pin.sym} 2320 520 0 1 {name=l23 sig_type=std_logic lab=EN_A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 120 0 0 {name=sx1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2540 120 0 0 {name=l24 sig_type=std_logic lab=n1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 220 0 0 {name=sx2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
@@ -520,9 +518,9 @@ C {lab_pin.sym} 4580 150 0 0 {name=l43 sig_type=std_logic lab=okx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 340 0 0 {name=na3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 4440 340 0 0 {name=l44 sig_type=std_logic lab=okx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 440 0 0 {name=na4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 150 0 0 {name=bo1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 270 0 0 {name=bo2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
-C {opin.sym} 4820 210 0 0 {name=p45 lab=BIAS_OK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4840 150 0 0 {name=bo1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 270 0 0 {name=bo2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {opin.sym} 4900 210 0 0 {name=p45 lab=BIAS_OK}
 T {NAND 0.5/0.13
 inverter 0.5/0.13, 0.3/0.13} 170 470 0 0 0.28 0.28 {}
 T {NAND 0.5/0.13
@@ -554,10 +552,6 @@ shorted on the other; switches 0.3/0.13} 1820 275 0 0 0.28 0.28 {}
 T {power-down:
 vbp to VDDA
 (0.5/0.13)} 1080 390 0 0 0.28 0.28 {}
-T {power-down:
-enb = not EN_A;
-VBN_REF (the mirror
-gates) to VSS} 2010 650 0 0 0.28 0.28 {}
 T {cx 2 x 2 um (7.5 fF)
 sx1, sx2 0.15/1
 sd 0.15/10: loop sense,
@@ -604,9 +598,9 @@ T {iy: Y -> oky, high
 while the clock runs
 (0.45/0.5, 0.15/0.5)} 4035 490 0 0 0.28 0.28 {}
 T {cy0 3.5 x 3.5 um on Y} 3540 500 0 0 0.28 0.28 {}
-T {NAND 0.3/0.13
+T {NAND3 0.3/0.13
 inverter 0.5/0.13,
-0.3/0.13} 4520 500 0 0 0.28 0.28 {}
+0.3/0.13} 4520 580 0 0 0.28 0.28 {}
 T {clock gate} 0 -154.14 0 0 0.45 0.45 {}
 T {n1 = NAND(CK1, EN_A), n2 = NAND(CK2, EN_A), p1 = not n1, p2 = not n2: n1, n2 (low-active) drive the PMOS
 switches, p1, p2 the NMOS ones; EN_A low opens every switch.} 0 -118.14 0 0 0.3 0.3 {}
@@ -626,9 +620,10 @@ I_PTAT/50) pulls Y up; a 33 fF capacitor emptied to VSS each period pulls
 it down, to about 0.2 V. A stopped clock (in any state) stops the pull-
 down and Y rises past oky's threshold in 1 to 3 us (RV-1).} 3540 -118.14 0 0 0.3 0.3 {}
 T {bias_ok} 4360 -154.14 0 0 0.45 0.45 {}
-T {BIAS_OK = okx AND oky: low when the loop current is
-lost (X), when the clock stops (Y) and at once with
-EN_A.} 4360 -118.14 0 0 0.3 0.3 {}
+T {BIAS_OK = okx AND oky AND Z: low when the loop
+current is lost (X), when the clock stops (Y), until
+VDDA is in range and the loop current is up (Z, whose
+'good' needs current) and at once with EN_A.} 4360 -118.14 0 0 0.3 0.3 {}
 T {ref_scbeta: switched-capacitor beta-multiplier reference with start-up and bias_ok} -60 -296.14 0 0 0.8 0.8 {}
 T {VDDA - VR = n UT ln K,  I_PTAT = Cs f n UT ln K (K = 24, f = 2 MHz):  about 0.53 uA at 27 C, PTAT;  budget 2 I_PTAT.  Ports: VDDA VSS CK1 CK2 EN_A VBN_REF BIAS_OK} -60 -226.14 0 0 0.4 0.4 {}
 N 3500 300 3500 330 {}
@@ -643,3 +638,39 @@ regenerative edges take some ns;
 ngspice's steps across them did not
 fail in 345 start-up runs, against
 about 1 in 70 without (docs/failures.md)} 3480 560 0 0 0.28 0.28 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 150 0 0 {name=na5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 4680 150 0 0 {name=l100 sig_type=std_logic lab=Z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 530 0 0 {name=na6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 4440 530 0 0 {name=l101 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 4480 530 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 4760 210 0 0 {name=l103 sig_type=std_logic lab=okn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 340 0 0 {name=mz l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2100 340 0 0 {name=l104 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 430 0 0 {name=msp l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2100 430 0 0 {name=l105 sig_type=std_logic lab=VBN_REF}
+C {lab_pin.sym} 2160 430 0 1 {name=l106 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 430 0 0 {name=mh l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2240 430 0 0 {name=l107 sig_type=std_logic lab=okn}
+C {lab_pin.sym} 2300 430 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 550 0 0 {name=sz1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2100 550 0 0 {name=l109 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 2160 550 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 650 0 0 {name=sz2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2100 650 0 0 {name=l111 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 2160 650 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2240 630 0 0 {name=cz model=cap_cmim w=2u l=2u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2380 490 0 0 {name=czh model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 2100 460 0 0 {name=l113 sig_type=std_logic lab=Z}
+T {supply and loop-current detector Z (below: its sizes)} 1700 890 0 0 0.45 0.45 {}
+T {mz 2/1: a copy of M1 (I_PTAT/24, about 22 nA) pulls Z up
+through msp 0.15/2, gate VBN_REF, which passes it only once
+VDDA > VBN_REF + VSG + VDS,sat (0.56, 0.7, 0.86 V at ff 70 C,
+tt, ss 0 C): Z needs the supply as well as the current.
+mh 0.3/0.5 bypasses msp once BIAS_OK is high (okn low):
+hysteresis} 1700 940 0 0 0.28 0.28 {}
+T {sz1, sz2 0.15/1 empty cz (2 x 2 um, 7.5 fF) to VSS each
+period: a sink of cz f V(Z), 9 nA at VDDA/2, the reference
+that the copy must beat (at about 45 % of its current); czh
+3.5 x 3.5 um holds Z. At any VDDA, no loop current leaves Z
+at VSS: its 'good' needs current (RV-10)} 2300 940 0 0 0.28 0.28 {}
+C {lab_pin.sym} 4500 440 0 1 {name=l114 sig_type=std_logic lab=VSS}

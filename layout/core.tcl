@@ -588,32 +588,38 @@ proc smim {name w l x yb top bot} {
 set pdevs {
     g1a 0.5 0.13 n1 CK1 VDDA      g1b 0.5 0.13 n1 EN_A VDDA     p1a 0.5 0.13 p1 n1 VDDA
     g2a 0.5 0.13 n2 CK2 VDDA      g2b 0.5 0.13 n2 EN_A VDDA     p2a 0.5 0.13 p2 n2 VDDA
-    ien1r 0.5 0.13 enbr EN_A VDDA pd1 0.5 0.13 vbp EN_A VDDA
+    pd1 0.5 0.13 vbp EN_A VDDA    mz 2 1 ze vbp VDDA            msp 0.15 2 Z VBN_REF ze
+    mh 0.3 0.5 Z okn ze
     sx1 0.15 1 tx n1 VDDA         sx2 0.15 1 X n2 tx            px 0.3 0.13 X EN_A VDDA
     st2 0.3 0.5 okx X s1          st1 0.3 0.5 s1 X VDDA         st5 0.3 0.5 s1 okx VSS 
     sh1 0.15 1 hm n1 vbp          sh2 0.15 1 hv n2 hm           my 1 1 Y hv VDDA
     iy1 0.45 0.5 oky Y VDDA       na1 0.3 0.13 okn okx VDDA     na2 0.3 0.13 okn oky VDDA
+    na5 0.3 0.13 okn Z VDDA
     bo1 0.5 0.13 BIAS_OK okn VDDA ien1b 0.5 0.13 enbb EN_A VDDA pd2b 0.5 0.13 vbpt EN_A VDDA
 }
 # N row (bulk VSS), in the same order where the devices pair up; the VCM diode stack at the end
 set ndevs {
     g1c 0.5 0.13 n1 CK1 g1m       g1d 0.5 0.13 g1m EN_A VSS     p1b 0.3 0.13 p1 n1 VSS
     g2c 0.5 0.13 n2 CK2 g2m       g2d 0.5 0.13 g2m EN_A VSS     p2b 0.3 0.13 p2 n2 VSS
-    ien2r 0.3 0.13 enbr EN_A VSS  pd2r 0.5 0.13 VBN_REF enbr VSS
+    sz1 0.15 1 Z p1 zs            sz2 0.15 1 zs p2 VSS
     sd 0.15 10 X VBN_REF VSS      inj 0.15 4 vbp X inj          inje 0.3 0.13 inj EN_A VSS
     st3 0.3 0.5 okx X s2          st4 0.3 0.5 s2 X VSS          st6 0.3 0.5 s2 okx VDDA 
     sy1 0.15 1 Y p1 ty            sy2 0.15 1 ty p2 tym          sy3 0.15 1 tym p2 VSS
-    iy2 0.15 0.5 oky Y VSS        na3 0.3 0.13 okn okx nam      na4 0.3 0.13 nam oky VSS
+    iy2 0.15 0.5 oky Y VSS        na3 0.3 0.13 okn okx nam      na4 0.3 0.13 nam oky nam2
+    na6 0.3 0.13 nam2 Z VSS
     bo2 0.3 0.13 BIAS_OK okn VSS  ien2b 0.3 0.13 enbb EN_A VSS  pd3 0.3 0.13 VCM enbb VSS
     vn1 0.3 10 VCM VCM vn1        vn2 0.3 10 vn1 VCM vn2        vn3 0.3 10 vn2 VCM VSS
 }
-# MIMs: name width height top-plate bottom-plate. cko and cky (2.6 x 6 um) load the detectors'
-# outputs, the last two, as tall as the row allows: the space to the right column is 7.4 um.
+# MIMs: name width height top-plate bottom-plate, in two tiers right of the PMOS row: the
+# detectors' capacitors next to it; above them cko and cky (2.6 x 6 um, on the detectors'
+# outputs) and Z's switched and hold capacitors cz and czh, their plates dropping in Metal2
+# between the lower tier's drops.
 set mims {cx 2 2 tx VSS  cxk 2 2 X VDDA  chm 8 8 hm VDDA  chv 8 8 hv VDDA  cy0 3.5 3.5 Y VSS
-          cy 4.5 4.5 ty VSS  cko 2.6 6 okx VSS  cky 2.6 6 oky VSS}
+          cy 4.5 4.5 ty VSS}
+set mims2 {cko 2.6 6 okx VSS  cky 2.6 6 oky VSS  cz 2 2 zs VSS  czh 3.5 3.5 Z VSS}
 # logic tracks, bottom to top (NMOS-only nets low, PMOS-only nets high)
-set lnets {VSS g1m g2m inj tym nam vn1 vn2 VCM s2 ty VBN_REF enbr enbb p1 p2 CK1 CK2 EN_A n1 n2
-           okx oky okn BIAS_OK X Y tx s1 vbp vbpt hm hv VDDA}
+set lnets {VSS g1m g2m inj tym nam nam2 zs vn1 vn2 VCM s2 ty VBN_REF enbb p1 p2 CK1 CK2 EN_A n1 n2
+           okx oky okn BIAS_OK X Y Z tx s1 ze vbp vbpt hm hv VDDA}
 
 # The logic block from (x0, y0): p-tap rail (VSS), NMOS row, one Metal3 track per net, PMOS row
 # in an n-well under its n-tap rail (VDDA), the MIMs right of the PMOS row. PMOS terminals come
@@ -642,13 +648,33 @@ proc core_logic {x0 y0 more} {
     V via1 [expr {$x0+0.3}] [expr {$yR+0.3}]
     lappend conns [list VDDA [expr {$x0+0.3}] [expr {$yR+0.3}] metal2]
     set xm [expr {$xp + 0.5}]
+    set drops {}
     foreach {nm w l top bot} $::mims {
         lassign [smim $nm $w $l $xm [expr {[lindex $ys end] + 4.4}] $top $bot] cm xm
         lappend conns {*}$cm
+        foreach c $cm {lappend drops [lindex $c 1]}
+    }
+    # the upper tier, 4.6 um above the lower's tallest (8 um) so that its drops clear it; each
+    # capacitor moved right until its two drops are 0.8 um from every drop below
+    set xm [expr {$xp + 0.5}]
+    foreach {nm w l top bot} $::mims2 {
+        while {1} {
+            set xc [expr {$xm + ($w + 1.2)/2}]
+            set clear 1
+            foreach d $drops {
+                if {abs($d - $xc) < 0.8 || abs($d - $xc - 1.6) < 0.8} {set clear 0; break}
+            }
+            if {$clear} break
+            set xm [expr {$xm + 0.1}]
+        }
+        if {$xc + 1.6 > 187.8} {error "core_logic: $nm's drops reach the right column (x [format %.2f [expr {$xc + 1.6}]])"}
+        lassign [smim $nm $w $l $xm [expr {[lindex $ys end] + 4.4 + 8.0 + 4.6}] $top $bot] cm xm
+        lappend conns {*}$cm
+        foreach c $cm {lappend drops [lindex $c 1]}
     }
     set xs [tracks metal3 $ys $conns]
-    foreach net {X Y} {tag $net metal3 [expr {[dict get $xs $net] + 0.45}] [dict get $ys $net]}
-    puts [format "logic: x %.2f .. %.2f, y %.2f .. %.2f" $x0 [expr {max($xn,$xm)}] $y0 [expr {[lindex $ys end] + 10.1}]]
+    foreach net {X Y Z} {tag $net metal3 [expr {[dict get $xs $net] + 0.45}] [dict get $ys $net]}
+    puts [format "logic: x %.2f .. %.2f, y %.2f .. %.2f (N row to %.2f, P row to %.2f)" $x0 [expr {max($xn,$xm)}] $y0 [expr {[lindex $ys end] + 10.1}] $xn $xp]
     return $ys
 }
 
