@@ -11,6 +11,8 @@
 #   make model-linearity, make model-spectrum   the model's long records (docs/model.md)
 #   make supply-full  the active supply current in one whole-macro transient, against the
 #                 CI bench's two parts (benches/supply_full.tcl; about 25 min)
+#   make ramp-routed, make ramp-slow   the supply ramp with seq_wake's routed netlist at
+#                 slow_cold, and a 1 ms ramp (mk/ramp.mk; benches/ramp_long.tcl)
 #   make plots    the datasheet's curves into docs/ (about half an hour)
 #   make layout-png, make flow-png, make sch-png   the layout and schematic pictures in docs/
 
@@ -82,6 +84,7 @@ sch-png:
 -include mk/model.mk
 -include mk/flow.mk
 -include mk/plots.mk
+-include mk/ramp.mk
 
 # The whole-macro supply transient (seq_wake's routed netlist as transistors) beside the CI
 # bench's two parts; its figures go to build/supply_full/figures.txt and into docs/failures.md.

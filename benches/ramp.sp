@@ -13,10 +13,11 @@
 * ramp-slow` a 1 ms ramp (mk/ramp.mk).
 *
 * The record ends a few us after READY: READY comes 32 us (64 periods) after the synchroniser
-* releases, which the reference's BIAS_OK lets happen once VDDA is in range (about 0.9 to 1 V,
-* near the ramp's end); tstop is the one figure to change with the counts or the ramp.
+* releases, which the reference's BIAS_OK lets happen once VDDA is in range and the loop
+* current up (BIAS_OK at VDDA 0.69 / 0.80 / 0.94 V, READY at 59.5 / 66.5 / 76.5 us at
+* fast_hot / tt / slow_cold); tstop is the one figure to change with the counts or the ramp.
 .param tramp = 50u
-.param tstop = 95u
+.param tstop = 82u
 .csparam tstop = {tstop}
 
 * Transient options: benches/tran_options.spice.

@@ -664,8 +664,9 @@ C {lab_pin.sym} 2100 460 0 0 {name=l113 sig_type=std_logic lab=Z}
 T {supply and loop-current detector Z (below: its sizes)} 1700 890 0 0 0.45 0.45 {}
 T {mz 2/1: a copy of M1 (I_PTAT/24, about 22 nA) pulls Z up
 through msp 0.15/2, gate VBN_REF, which passes it only once
-VDDA > VBN_REF + VSG + VDS,sat (0.56, 0.7, 0.86 V at ff 70 C,
-tt, ss 0 C): Z needs the supply as well as the current.
+VDDA > VBN_REF + VSG + VDS,sat: Z needs the supply as well as
+the current (BIAS_OK rose at VDDA 0.69, 0.80, 0.94 V at ff 70 C,
+tt, ss 0 C in the ramp bench on the extracted core).
 mh 0.3/0.5 bypasses msp once BIAS_OK is high (okn low):
 hysteresis} 1700 940 0 0 0.28 0.28 {}
 T {sz1, sz2 0.15/1 empty cz (2 x 2 um, 7.5 fF) to VSS each

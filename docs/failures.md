@@ -64,6 +64,24 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   with the bias unsettled. Cause: X and Y near 0.05 V at low VDDA read 'good' (each detector's
   'bad' needs a current or a clock that is not there yet), and nothing in BIAS_OK looks at
   VDDA.
+  Fix (commit 1b80f51): a third detector, Z, whose 'good' needs current: a copy of M1 (mz
+  2/1, about 22 nA) pulls Z up through msp (0.15/2, its gate on VBN_REF, so that it passes the
+  copy only once VDDA > VBN_REF + VSG + VDS,sat) against 7.5 fF emptied to VSS each period (9 nA
+  at VDDA/2); mh bypasses msp while BIAS_OK is high (hysteresis); BIAS_OK = okx AND oky AND Z.
+  With no loop current Z stays at VSS at any VDDA. Ramp bench, extracted core (signoff sim
+  ramp): BIAS_OK's last rise at VDDA 0.803 V (33.71 us, tt), 0.688 V (26.53 us, fast_hot),
+  0.940 V (43.71 us, slow_cold; 0.14 V under the corner's supply); READY at 66.53 / 59.53 /
+  76.53 us against the tails' 52.0 / 52.5 / 52.0 us: ready_margin_us 14.53 / 7.03 / 24.53,
+  rst_low_v_max 0, ready_high_v_max 3.1e-5 / 1.9e-4 / 3.0e-5 V, READY once. BIAS_OK still
+  rises 2 to 4 times while the loop starts (X, Y and Z each settling), which only restarts the
+  synchroniser. clockstop at tt after the fix: READY low 1.137 us after the clock stops (1.352
+  before), 1.300 us after the forced loss (1.304), recovery margin 23.53 us (23.03).
+  Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
+  tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
+  there, which at slow_cold would leave no margin under 1.08 V.
+- **The power-down device pd2 (NMOS, VBN_REF to VSS, gated by an inverter on VDDA) could never
+  act (RV-11)**: VDDA is clamped to VSS while EN is low, so its gate driver had no supply. Fix:
+  pd2 and its inverter dropped from ref_scbeta (schematic and core.tcl).
 
 ## Bias distribution (bias_dist)
 
