@@ -16,7 +16,7 @@ cancel and fc = Cs f ln K / (4 pi alpha C).
        |  core (drawn)                              | ITAIL1..4, ICM1..4, VCM  +------------------+
 VDDA ->|  ref_scbeta --VBN_REF--> bias_dist         |------------------------->|      biquad       |
        |  K = 24, Cs, Cp          alpha = 2         |                  INP --->| 4 x gm_cell,      |---> OUTP
-       |  X (loop lost) and Y (clock lost) detectors |                  INN --->| Cd1, Cd2 (MIM),   |---> OUTN
+       |  X, Y, Z: loop lost, clock lost, supply low |                  INN --->| Cd1, Cd2 (MIM),   |---> OUTN
        +--------------------------------------------+                          | reset switches    |
              | BIAS_OK                                                         +------------------+
              v                                                                        ^ RST_INT

@@ -52,6 +52,12 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
   (a two-flop synchroniser, then a cycle counter) releases the integrators 48 clock cycles
   after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 64. Wake-up time (tails within 1 %, output common mode
   within 10 mV, READY high) is in the table.
+- **Supply ramp with EN tied high.** BIAS_OK stays low from VDDA = 0 until VDDA is in range
+  and the loop current is up (detector Z, whose 'good' needs a copy of the loop current that
+  passes only with enough supply), so the sequencer is held in reset while its supply rises:
+  BIAS_OK rose at VDDA 0.69 / 0.80 / 0.94 V (fast_hot / tt / slow_cold) on a 50 us ramp, and
+  READY 7.0 / 14.5 / 24.5 us after the tails had settled (ramp bench, extracted core, seq_wake
+  in d_cosim; docs/failures.md).
 - **Loss of clock or bias (EN high).** The clock-loss detector (Y) and the loop-current
   detector (X) pull BIAS_OK low; the sequencer returns to reset at once (RST_INT high, READY
   low) and counts again from the start once both are back.
