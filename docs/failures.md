@@ -79,6 +79,16 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
   tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
   there, which at slow_cold would leave no margin under 1.08 V.
+- **On a 1 ms ramp READY rose 95 us before the tails were within 1 % of their final values
+  (make ramp-slow, commit feee428: tt, d_cosim, record to 1.02 ms, 519 s of ngspice).** BIAS_OK
+  rose once, at 638.2 us (VDDA 0.760 V); RST_INT stayed at VDDA and READY at VSS until then
+  (rst_low_v_max 0, ready_high_v_max 4.3e-5 V, READY once at 671.0 us, VDDA 0.80 V); the tails
+  came within 1 % of their values at the record's end only at 766 us (VDDA 0.92 V):
+  ready_margin_us -94.97. Cause: the tails follow VDDA by about 1 % per 0.1 V (tail 1 275.0 nA
+  at 0.785 V, 279.4 nA at 1.003 V, 281.7 nA at 1.196 V; the bench holds the tail lines at 2/3
+  of VDDA), so on a slow ramp no BIAS_OK threshold under the lowest supply, 1.08 V, can wait
+  for them. State: open; it needs less supply dependence in the bias (or a count long against
+  the ramp), not a later BIAS_OK.
 - **The power-down device pd2 (NMOS, VBN_REF to VSS, gated by an inverter on VDDA) could never
   act (RV-11)**: VDDA is clamped to VSS while EN is low, so its gate driver had no supply. Fix:
   pd2 and its inverter dropped from ref_scbeta (schematic and core.tcl).
