@@ -75,7 +75,12 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   rst_low_v_max 0, ready_high_v_max 3.1e-5 / 1.9e-4 / 3.0e-5 V, READY once. BIAS_OK still
   rises 2 to 4 times while the loop starts (X, Y and Z each settling), which only restarts the
   synchroniser. clockstop at tt after the fix: READY low 1.137 us after the clock stops (1.352
-  before), 1.300 us after the forced loss (1.304), recovery margin 23.53 us (23.03).
+  before), 1.300 us after the forced loss (1.304), recovery margin 23.53 us (23.03); wakeup
+  at tt 34.40 us (33.40 in the CI run of e99642d: Z's hold capacitor charges in about 1 us),
+  powerup_glitches 0. The drawn core: DRC 0 errors, LVS match (`signoff run signoff/core.toml
+  --only drc,lvs`), 116 instances in build/core_ext.spice; the start-up row iref_ratio
+  1.0000160 / 1.0000200 / 1.0000762 at tt / slow_cold / fast_hot (`--only spec`, 624 s at one
+  core). Figures of the ramp bench from its 82 us record (feee428), the same as from 95 us.
   Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
   tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
   there, which at slow_cold would leave no margin under 1.08 V.
