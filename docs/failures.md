@@ -49,6 +49,54 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   0.3/0.5 um (schematic and core.tcl): the supply bench ran through at tt (idd 4.908 uA,
   t_ready 34.5 us); clockstop at tt then read 1.325 us from the clock stop to READY low
   (tail 93.2 %), 1.275 us from the forced loss (52.8 %) and 35.5 us from the restart to READY.
+- **With EN tied high and the supply ramped, BIAS_OK read 'good' before the reference ran
+  (review of the signed-off macro, RV-10).** benches/ramp.sp at commit bba32be (the design of
+  3fa2119; VDD 0 to the corner's supply in 50 us, clock swing following VDD, seq_wake in
+  d_cosim; `signoff sim signoff/tunella.toml ramp`): at fast_hot BIAS_OK sat at VDDA from before
+  VDDA = 0.3 V (11.7 us; tail 1 at 0.2 nA), RST_INT was released at 35.03 us and READY rose at
+  43.03 us, while the tails settled within 1 % only at 52.5 us: ready_margin_us -9.47 (row
+  ramp_ready_after_bias fails). At tt BIAS_OK rose three times, last at 24.41 us (VDDA 0.583 V,
+  tail 1 still at 0: the loop starts at about 0.66 V), READY 57.03 us against 52.0 us (+5.03
+  us); at slow_cold twice, last at 30.0 us (0.642 V), READY 62.53 us against 52.0 us (+10.53
+  us). The other rows held at all three (RST_INT at VDDA and READY at VSS from VDDA = 0.3 V,
+  READY once), but only because seq_wake's d_cosim view keeps its reset state at any supply
+  and the 48-cycle count outlasted the ramp; a shorter count or a slower ramp lets READY rise
+  with the bias unsettled. Cause: X and Y near 0.05 V at low VDDA read 'good' (each detector's
+  'bad' needs a current or a clock that is not there yet), and nothing in BIAS_OK looks at
+  VDDA.
+  Fix (commit 1b80f51): a third detector, Z, whose 'good' needs current: a copy of M1 (mz
+  2/1, about 22 nA) pulls Z up through msp (0.15/2, its gate on VBN_REF, so that it passes the
+  copy only once VDDA > VBN_REF + VSG + VDS,sat) against 7.5 fF emptied to VSS each period (9 nA
+  at VDDA/2); mh bypasses msp while BIAS_OK is high (hysteresis); BIAS_OK = okx AND oky AND Z.
+  With no loop current Z stays at VSS at any VDDA. Ramp bench, extracted core (signoff sim
+  ramp): BIAS_OK's last rise at VDDA 0.803 V (33.71 us, tt), 0.688 V (26.53 us, fast_hot),
+  0.940 V (43.71 us, slow_cold; 0.14 V under the corner's supply); READY at 66.53 / 59.53 /
+  76.53 us against the tails' 52.0 / 52.5 / 52.0 us: ready_margin_us 14.53 / 7.03 / 24.53,
+  rst_low_v_max 0, ready_high_v_max 3.1e-5 / 1.9e-4 / 3.0e-5 V, READY once. BIAS_OK still
+  rises 2 to 4 times while the loop starts (X, Y and Z each settling), which only restarts the
+  synchroniser. clockstop at tt after the fix: READY low 1.137 us after the clock stops (1.352
+  before), 1.300 us after the forced loss (1.304), recovery margin 23.53 us (23.03); wakeup
+  at tt 34.40 us (33.40 in the CI run of e99642d: Z's hold capacitor charges in about 1 us),
+  powerup_glitches 0. The drawn core: DRC 0 errors, LVS match (`signoff run signoff/core.toml
+  --only drc,lvs`), 116 instances in build/core_ext.spice; the start-up row iref_ratio
+  1.0000160 / 1.0000200 / 1.0000762 at tt / slow_cold / fast_hot (`--only spec`, 624 s at one
+  core). Figures of the ramp bench from its 82 us record (feee428), the same as from 95 us.
+  Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
+  tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
+  there, which at slow_cold would leave no margin under 1.08 V.
+- **On a 1 ms ramp READY rose 95 us before the tails were within 1 % of their final values
+  (make ramp-slow, commit feee428: tt, d_cosim, record to 1.02 ms, 519 s of ngspice).** BIAS_OK
+  rose once, at 638.2 us (VDDA 0.760 V); RST_INT stayed at VDDA and READY at VSS until then
+  (rst_low_v_max 0, ready_high_v_max 4.3e-5 V, READY once at 671.0 us, VDDA 0.80 V); the tails
+  came within 1 % of their values at the record's end only at 766 us (VDDA 0.92 V):
+  ready_margin_us -94.97. Cause: the tails follow VDDA by about 1 % per 0.1 V (tail 1 275.0 nA
+  at 0.785 V, 279.4 nA at 1.003 V, 281.7 nA at 1.196 V; the bench holds the tail lines at 2/3
+  of VDDA), so on a slow ramp no BIAS_OK threshold under the lowest supply, 1.08 V, can wait
+  for them. State: open; it needs less supply dependence in the bias (or a count long against
+  the ramp), not a later BIAS_OK.
+- **The power-down device pd2 (NMOS, VBN_REF to VSS, gated by an inverter on VDDA) could never
+  act (RV-11)**: VDDA is clamped to VSS while EN is low, so its gate driver had no supply. Fix:
+  pd2 and its inverter dropped from ref_scbeta (schematic and core.tcl).
 
 ## Bias distribution (bias_dist)
 
