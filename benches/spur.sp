@@ -3,8 +3,8 @@
 * Whole macro, seq_wake through d_cosim (benches/macro.spice); no input signal. The time
 * step is held to 2 ns so that the clock and its harmonics up to 8 MHz are resolved.
 * meas/spur.tcl reports 20 log(20 mV / largest differential tone at k x 2 MHz, k = 1..4)
-* over the last 20 us of the 52 us record (40 clock periods; the window must start 10 us
-* or more after READY, which rises near 18.5 us). With identical halves only mismatch turns
+* over the last 20 us of the 64 us record (40 clock periods; the window must start 10 us
+* or more after READY, which rises near 31.5 us at slow_cold). With identical halves only mismatch turns
 * the common-mode clock ripple differential: the project's row clock_spur_mismatch runs
 * this bench over fixed-seed mismatch samples; it also reports the integrators' release
 * step (RST_INT's fall), differential and common mode, which only mismatch makes
@@ -19,6 +19,6 @@ vvd vdiff 0 0
 
 .control
 save v(outp) v(outn) v(ready) v(xdut.rst_int)
-tran 2n 52u 0 2n
+tran 2n 64u 0 2n
 write spur.raw v(outp) v(outn) v(ready) v(xdut.rst_int)
 .endc

@@ -4,8 +4,8 @@
 * reports the latest of: each tail current (averaged over each clock period) within 1 %
 * of its settled value, the output common mode (averaged over each period) within 10 mV of
 * its settled value, READY high; settled values are those of the record's last clock
-* period: the 50 us record ends about 30 us after READY (near 18.5 us) and 38 us after the
-* tails settle. It also reports the differential output step when the integrators' reset is
+* period: the 62 us record ends about 30 us after READY (near 31.5 us at slow_cold)
+* and 48 us after the tails settle. It also reports the differential output step when the integrators' reset is
 * released (reset_step_mv).
 
 * Transient options: benches/tran_options.spice.
@@ -17,6 +17,6 @@ vvd vdiff 0 0
 
 .control
 save v(en) v(ready) v(xdut.rst_int) v(outp) v(outn) i(v.xdut.vitail1) i(v.xdut.vitail2) i(v.xdut.vitail3) i(v.xdut.vitail4)
-tran 5n 50u 0 10n
+tran 5n 62u 0 10n
 write wakeup.raw v(en) v(ready) v(xdut.rst_int) v(outp) v(outn) i(v.xdut.vitail1) i(v.xdut.vitail2) i(v.xdut.vitail3) i(v.xdut.vitail4)
 .endc
