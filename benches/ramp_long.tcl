@@ -8,13 +8,14 @@
 # CORNER, seq_wake in d_cosim, the 50 us ramp of CI), which prints its figures and leaves the
 # corner's deck (run.sp: the kit's models, the options) and netlist (cells.spice: the extracted
 # core) in its folder. Then benches/ramp.sp again with that header and netlist, its ramp and
-# record set to tramp and tstop where given (else the deck's own, 50 us and 82 us), and seq_wake either in d_cosim (view=cosim) or as the routed
-# netlist of the OpenROAD flow on the kit's cells at transistor level (view=routed,
-# build/seq_wake_routed.spice from make flow; the cells it calls that the bench's netlist lacks
-# are taken from the kit's sg13g2_stdcell.spice; the run's own transient options, not
-# tran_options.spice's), which shows the real flops' state at low supply. meas/ramp.tcl reads the record; its figures, the view, the ramp and the wall time go
-# to OUT/figures.txt. Any failed run or missing figure ends it with one error line and a
-# non-zero exit.
+# record set to tramp and tstop where given (else the deck's own, 50 us and 82 us), and
+# seq_wake either in d_cosim (view=cosim) or as the routed netlist of the OpenROAD flow on the
+# kit's cells at transistor level (view=routed, build/seq_wake_routed.spice from make flow; the
+# cells it calls that the bench's netlist lacks are taken from the kit's sg13g2_stdcell.spice;
+# the run's own transient options, not tran_options.spice's, with trtol 1), which shows the
+# real flops' state at low supply. meas/ramp.tcl reads the record; its figures, the view, the
+# ramp and the wall time go to OUT/figures.txt. Any failed run or missing figure ends it with
+# one error line and a non-zero exit.
 
 set root [pwd]
 lappend auto_path [file join $root meas lib]
@@ -99,6 +100,11 @@ if {$view eq "routed"} {
     if {![regsub -line {^\.option reltol=1e-3 chgtol=1e-14$} $body \
             "* (tran_options.spice's .option left out: seq_wake at transistor level)" body]} {
         fail "the flattened ramp.sp holds no .option line of tran_options.spice"
+    }
+    # and trtol 1 (ngspice's default 7): with 7 the run stopped on 'timestep too small' at
+    # 43.7 us, as BIAS_OK rose (slow_cold, node xdut.xenbuf.net1); with 1 it ran through
+    if {![regsub -line {^(\.option [^\n]*)$} $header {\1 trtol=1} header]} {
+        fail "the run's deck has no .option line"
     }
     # the kit's cells that the routed netlist calls and the bench's netlist lacks
     set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]

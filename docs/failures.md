@@ -94,6 +94,23 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   of VDDA), so on a slow ramp no BIAS_OK threshold under the lowest supply, 1.08 V, can wait
   for them. State: open; it needs less supply dependence in the bias (or a count long against
   the ramp), not a later BIAS_OK.
+- **With seq_wake's routed netlist at transistor level, RST_INT sat near half of VDDA from
+  VDDA = 0.3 to 0.45 V at slow_cold (rst_low_v_max 0.2987 V against 0.1).** The ramp bench's
+  deck as benches/ramp_long.tcl writes it for make ramp-routed (slow_cold, the extracted core,
+  record 82 us, the run's options with trtol 1; ngspice alone took 2266 s with other runs on the
+  machine): RST_INT at 0.22 to 0.23 V while VDDA rose from 0.39 to 0.45 V (the header turns on
+  then and lifts VDDA from 0.07 to 0.45 V in about 3 us), at VDDA from 0.454 V on; BIAS_OK
+  likewise between 0.1 and 0.23 V there (0.013 V above half of VDDA at 21.27 us, VDDA 0.453 V),
+  then low until its rise at 43.72 us (VDDA 0.940 V); RST_INT released at 68.51 us, READY at
+  76.51 us and once, ready_high_v_max 0.026 V, ready_margin_us 24.51 (the d_cosim bench at the
+  same corner: 0, 3.0e-5 V, 24.53 us). Cause: at ss 0 C, VDDA under 0.45 V is deep under the
+  threshold voltages, and the subthreshold gates (the flops' outputs, BIAS_OK's inverter) cannot
+  hold their nodes against the coupling of the rising supply. Harmless in use (nothing runs
+  below 0.45 V, and the flops are in reset again from 0.454 V until BIAS_OK), but the row
+  ramp_rst_held, judged from 0.3 V, would fail with the real flops. State: open. The first two
+  runs stopped on 'timestep too small' at node xdut.xenbuf.net1, at 33.0 us with
+  tran_options.spice's reltol 1e-3 and at 43.7 us (as BIAS_OK rose) with the run's reltol 1e-4;
+  trtol 1 (ngspice's default 7) ran through, so ramp_long.tcl sets it for the routed view.
 - **The power-down device pd2 (NMOS, VBN_REF to VSS, gated by an inverter on VDDA) could never
   act (RV-11)**: VDDA is clamped to VSS while EN is low, so its gate driver had no supply. Fix:
   pd2 and its inverter dropped from ref_scbeta (schematic and core.tcl).
