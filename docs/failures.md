@@ -80,7 +80,8 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   powerup_glitches 0. The drawn core: DRC 0 errors, LVS match (`signoff run signoff/core.toml
   --only drc,lvs`), 116 instances in build/core_ext.spice; the start-up row iref_ratio
   1.0000160 / 1.0000200 / 1.0000762 at tt / slow_cold / fast_hot (`--only spec`, 624 s at one
-  core). Figures of the ramp bench from its 82 us record (feee428), the same as from 95 us.
+  core); its planted faults still caught, 2 of 2 (`--only faults`, 1601 s at one core).
+  Figures of the ramp bench from its 82 us record (feee428), the same as from 95 us.
   Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
   tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
   there, which at slow_cold would leave no margin under 1.08 V.
