@@ -62,6 +62,36 @@ clamped to VSS).
 The corners of sign-off: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
 fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
+| | what the macro takes |
+|---|---|
+| input common mode | VCM - 100 mV to VCM + 100 mV at every corner (row input_cm_window; the window at each corner is under Input common mode and VCM) |
+| DC load on VCM | 17 nA either way for a 10 mV shift, the least over the corners (noise bench) |
+| supply ramp with EN high | VDD from 0 to its level in 50 us, EN tied to VDD: RST_INT and READY held, READY once and after the bias has settled (ramp bench, every corner); slower ramps: see Supply ramps |
+| pins while EN is low | see Pins in power-down |
+
+### Pins in power-down
+
+While EN is low VDDA is clamped to VSS and only the always-on gates are supplied. VDD stays at
+its level; CK1 and CK2 may run or stop (seq_wake's clock AND is held low by EN; the core's
+switch gates on CK1 and CK2 are charged from the clock's own driver); READY is low. INP and INN
+may be held anywhere from VSS to VDD: the pdown bench holds both at 0 V, at 0.5 V and at VDD in
+one deck, and the supply current is the same at each level to within PDOWN_SPREAD (PDOWN_FIG at
+fast_hot, the worst corner); the input pins themselves take up to IIN_FIG (both together, at
+VDD, fast_hot): the gate current of the first cell's input pair, the pins' only load. VCM,
+OUTP and OUTN are outputs of the unpowered domain: they must not be driven while EN is low
+(their drains and wells are at VSS); no bench tries them driven.
+
+### Supply ramps
+
+With EN tied high, BIAS_OK stays low until VDDA is in range and the loop current is up
+(detector Z), so seq_wake is held in reset while its supply rises; on a 50 us ramp READY rises
+once, after the tails have settled (ramp bench, every corner, in the results table). seq_wake's
+own flops at low supply are shown by `make ramp-routed` (its routed netlist as transistors,
+slow_cold) and a 1 ms ramp by `make ramp-slow` (docs/failures.md). The tail currents follow
+VDDA by about 1 % per 0.1 V, so on a ramp much slower than the wake-up count READY can rise
+before the supply has reached its level: the bias is then settled at the supply of that
+moment, not at the final one (RAMP_SLOW).
+
 ## Modes
 
 - **Power-down (EN low).** The header PMOS is off and a clamp holds VDDA at VSS; the core,
