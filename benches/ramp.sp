@@ -12,12 +12,13 @@
 * runs the same ramp with seq_wake's routed netlist as the kit's transistors, and `make
 * ramp-slow` a 1 ms ramp (mk/ramp.mk).
 *
-* The record ends a few us after READY: READY comes 32 us (64 periods) after the synchroniser
+* The record ends a few us after READY: READY comes 28 us (56 periods) after the synchroniser
 * releases, which the reference's BIAS_OK lets happen once VDDA is in range and the loop
-* current up (BIAS_OK at VDDA 0.69 / 0.80 / 0.94 V, READY at 59.5 / 66.5 / 76.5 us at
-* fast_hot / tt / slow_cold); tstop is the one figure to change with the counts or the ramp.
+* current up (BIAS_OK at VDDA 0.70 / 0.81 / 0.94 V, the release near 28.0 / 34.5 / 44.5 us
+* and READY at 56.0 / 62.5 / 72.5 us at fast_hot / tt / slow_cold); tstop is the one figure
+* to change with the counts or the ramp.
 .param tramp = 50u
-.param tstop = 82u
+.param tstop = 78u
 .csparam tstop = {tstop}
 
 * Transient options: benches/tran_options.spice.

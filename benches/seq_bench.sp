@@ -15,21 +15,21 @@
 * The clock is the benches' (CK1 high for 225 ns from 10 ns in each 500 ns period: rising
 * edges at 12.5 ns + k 0.5 us); every event below lies between edges. The synchroniser
 * releases on the second CLK edge after EN and BIAS_OK are both up; RST_INT must fall on
-* the 16th edge after it and READY rise on the 32nd (rtl/seq_wake.sv), and CLK_SEQ must
+* the 16th edge after it and READY rise on the 56th (rtl/seq_wake.sv), and CLK_SEQ must
 * stop on the falling edge after READY's and run again after each reset.
-*   A  EN up 1.13 us, BIAS_OK 4.2 us: release 5.0125 us, RST_INT 13.01, READY 21.01
-*   B  EN down at 28.2 us (READY high, CLK_SEQ stopped; CK1 high) and up at 31.13 us,
-*      BIAS_OK 34.2 us: release 35.01; EN down again at 47.2 us, mid-count (24 cycles:
-*      RST_INT released, READY not yet), up at 50.13 us, BIAS_OK 53.2 us: release 54.01,
-*      RST_INT 62.01, READY 70.01
-*   C  BIAS_OK lost at 77.2 us with EN high (READY high, CLK_SEQ stopped; CK1 high: CLK_EN
-*      rises in reset), back at 82.2 us: release 83.01, READY 99.01
-*   D  the clock stops at 106.3 us (CK1 low, as a gated clock generator leaves it), BIAS_OK
-*      low at 107.6 us, the clock back at 116.3 us, BIAS_OK at 118.3 us: release 119.01,
-*      READY 135.01; the record ends at 142 us
+*   A  EN up 1.13 us, BIAS_OK 4.2 us: release 5.0125 us, RST_INT 13.01, READY 33.01
+*   B  EN down at 40.2 us (READY high, CLK_SEQ stopped; CK1 high) and up at 43.13 us,
+*      BIAS_OK 46.2 us: release 47.01; EN down again at 59.2 us, mid-count (24 cycles:
+*      RST_INT released, READY not yet), up at 62.13 us, BIAS_OK 65.2 us: release 66.01,
+*      RST_INT 74.01, READY 94.01
+*   C  BIAS_OK lost at 101.2 us with EN high (READY high, CLK_SEQ stopped; CK1 high: CLK_EN
+*      rises in reset), back at 106.2 us: release 107.01, READY 135.01
+*   D  the clock stops at 142.3 us (CK1 low, as a gated clock generator leaves it), BIAS_OK
+*      low at 143.6 us, the clock back at 152.3 us, BIAS_OK at 154.3 us: release 155.01,
+*      READY 183.01; the record ends at 190 us
 * The input: a 30 mV differential step at 2 us, held (before the first release): after
 * each release of the integrators the output settles from zero to H(0) x 30 mV, within
-* 10 mV of its final value by READY (16 cycles later), in the checks.
+* 10 mV of its final value by READY (40 cycles later), in the checks.
 *
 * The model's parameters are those of gm_cell's block simulations at tt (tail current at
 * the noise bench's operating point; model/biquad_model.spice); VCM is the value the core
@@ -43,12 +43,12 @@
 
 vvdd vdd 0 {vdd}
 vck1r ck1r 0 pulse(0 {vdd} 10n 5n 5n 225n 500n)
-bck1 ck1 0 V = (time < 106.3u || time >= 116.3u) ? V(ck1r) : 0
-ven en 0 pwl(0 0 1.13u 0 1.135u {vdd} 28.2u {vdd} 28.205u 0 31.13u 0 31.135u {vdd}
-+ 47.2u {vdd} 47.205u 0 50.13u 0 50.135u {vdd})
-vbok bias_ok 0 pwl(0 0 4.2u 0 4.205u {vdd} 28.2u {vdd} 28.205u 0 34.2u 0 34.205u {vdd}
-+ 47.2u {vdd} 47.205u 0 53.2u 0 53.205u {vdd} 77.2u {vdd} 77.205u 0 82.2u 0 82.205u {vdd}
-+ 107.6u {vdd} 107.605u 0 118.3u 0 118.305u {vdd})
+bck1 ck1 0 V = (time < 142.3u || time >= 152.3u) ? V(ck1r) : 0
+ven en 0 pwl(0 0 1.13u 0 1.135u {vdd} 40.2u {vdd} 40.205u 0 43.13u 0 43.135u {vdd}
++ 59.2u {vdd} 59.205u 0 62.13u 0 62.135u {vdd})
+vbok bias_ok 0 pwl(0 0 4.2u 0 4.205u {vdd} 40.2u {vdd} 40.205u 0 46.2u 0 46.205u {vdd}
++ 59.2u {vdd} 59.205u 0 65.2u 0 65.205u {vdd} 101.2u {vdd} 101.205u 0 106.2u 0 106.205u {vdd}
++ 143.6u {vdd} 143.605u 0 154.3u 0 154.305u {vdd})
 
 * the macro's always-on glue: clock gate (CK1.EN, then seq_wake's own CLK_EN) and READY's
 * isolation
@@ -74,6 +74,6 @@ cloadn outn 0 0.1p
 
 .control
 save v(clk) v(clk_seq) v(en) v(bias_ok) v(rst_int) v(ready) v(outp) v(outn)
-tran 5n 142u 0 20n
+tran 5n 190u 0 20n
 write seq_bench.raw v(clk) v(clk_seq) v(en) v(bias_ok) v(rst_int) v(ready) v(outp) v(outn)
 .endc

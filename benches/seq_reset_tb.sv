@@ -49,9 +49,9 @@
 
 module seq_reset_tb;
 
-    // The counts of rtl/seq_wake.sv (N1 = 16, N2 = 32); the gate netlist has them built in.
+    // The counts of rtl/seq_wake.sv (N1 = 16, N2 = 56); the gate netlist has them built in.
     localparam int N1 = 16;
-    localparam int N2 = 32;
+    localparam int N2 = 56;
     localparam int SYNC = 2;               // synchroniser stages before the count runs
     localparam real T_CK = 500.0;          // CK1 period, ns
     localparam real T_RISE = 10.0;         // first CK1 rising edge, ns

@@ -7,8 +7,8 @@
 * (design review DR-3). idd_full_ua is the mean supply current over the 5 us (10 clock
 * periods) from 1 us after READY rises, the window of the CI bench (benches/supply.tcl, which
 * measures the same current in two parts); idd_full_2_12_ua over the 10 us from 2 us after
-* READY, the window that this deck had as the CI bench. READY rises near 18.5 us at tt (N2 =
-* 32); the record ends at 34 us. With N2 = 64 and a 50 us record it took 1120 s at tt alone
+* READY, the window that this deck had as the CI bench. READY rises near 30.5 us at tt (N2 =
+* 56); the record ends at 46 us. With N2 = 64 and a 50 us record it took 1120 s at tt alone
 * and 1215 to 1279 s in CI runs with other runs on the machine (docs/failures.md).
 
 * Before ref_scbeta's start-up switches were slowed, a Newton step at a clock edge met NaN
@@ -24,7 +24,7 @@ vvd vdiff 0 0
 
 .control
 save i(vvdd) v(ready)
-tran 5n 34u 0 10n
+tran 5n 46u 0 10n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 1u
 let t_to = t_ready + 6u

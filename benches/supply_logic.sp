@@ -39,10 +39,10 @@ xseq vlog 0 clk en bias_ok rst_int ready clk_en seq_wake
 
 .control
 save i(vlog) i(vdrv) i(vdrv0) v(ready)
-* READY rises near 18 us (release 2.01 us, 32 cycles). A 5 ns step limit: with the clock
+* READY rises near 30.5 us (release 2.51 us, 56 cycles). A 5 ns step limit: with the clock
 * stop's netlist and a 10 ns limit the run stopped on 'timestep too small' at 5.24 us at tt
 * (docs/failures.md)
-tran 5n 25.5u 0 5n
+tran 5n 37.5u 0 5n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 1u
 let t_to = t_ready + 6u

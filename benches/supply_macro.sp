@@ -4,7 +4,7 @@
 * Icarus through d_cosim, which draws no supply current), zero input. idd_macro_ua is the mean
 * of VDD's current over the 5 us (10 clock periods) from 1 us after READY rises: the analog
 * blocks, the header and the always-on gates. vdda_v is VDDA's mean there (seq_wake's supply
-* in the macro, behind the header); t_ready_us is when READY rises (near 18.5 us at tt).
+* in the macro, behind the header); t_ready_us is when READY rises (near 30.5 us at tt).
 * benches/supply_logic.sp adds seq_wake at transistor level.
 
 * Transient options: benches/tran_options.spice.
@@ -16,7 +16,7 @@ vvd vdiff 0 0
 
 .control
 save i(vvdd) v(ready) v(xdut.vdda)
-tran 5n 25.5u 0 10n
+tran 5n 37.5u 0 10n
 meas tran t_ready when v(ready)=0.6 rise=1
 let t_from = t_ready + 1u
 let t_to = t_ready + 6u

@@ -1,7 +1,7 @@
 # seq_bench.tcl: the checks of the wake-up sequencer's self-checking bench.
 #
 #   tclsh meas/seq_bench.tcl raw=FILE clk=VEC en=VEC bias_ok=VEC rst=VEC ready=VEC
-#       outp=VEC outn=VEC [gated=VEC] [n1=16] [n2=32] [clock=2e6] [reset_time=100n]
+#       outp=VEC outn=VEC [gated=VEC] [n1=16] [n2=56] [clock=2e6] [reset_time=100n]
 #       [band=10m] [final=4u] [stop_budget=5u] [edge_tol=5n] [plot=NAME|INDEX]
 #
 # The record (benches/seq_bench.sp) holds the clock CLK before seq_wake's own stop (CK1 AND
@@ -120,7 +120,7 @@ proc check {name ok why} {
 
 main [info script] {
     set arg [parse_args $argv {raw clk en bias_ok rst ready outp outn} {
-        gated "" n1 16 n2 32 clock 2e6 reset_time 100n band 10m final 4u stop_budget 5u
+        gated "" n1 16 n2 56 clock 2e6 reset_time 100n band 10m final 4u stop_budget 5u
         edge_tol 5n plot ""}]
     foreach key {n1 n2} {
         set $key [dict get $arg $key]

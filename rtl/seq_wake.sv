@@ -13,10 +13,14 @@
 
 module seq_wake #(
     // The tails settle within 1 % 9 to 12 us after the release and the output's
-    // common mode within 10 mV at about 12 us: READY at 16 us leaves over 2 us at
-    // the slowest corner (the wakeup bench).
+    // common mode within 10 mV at about 12 us (the wakeup bench), but on a supply
+    // ramp with EN tied high they follow VDDA until the ramp ends: over a 50 us
+    // ramp (the ramp bench) the release comes at 28 us (fast_hot) to 44.5 us
+    // (slow_cold), the tails settle at 52 to 52.5 us, and READY 16 us after the
+    // release rose before them at fast_hot and tt (docs/failures.md). READY at
+    // 28 us rises near 56 us at fast_hot, 3.5 us after the tails settle.
     parameter int N1 = 16,  // cycles from release to rst_int falling (8 us)
-    parameter int N2 = 32   // cycles from release to ready rising (16 us)
+    parameter int N2 = 56   // cycles from release to ready rising (28 us)
 ) (
     input  logic clk,       // CK1·EN·clk_en from the macro's AND gate
     input  logic en,        // enable pin, asynchronous to clk

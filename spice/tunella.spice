@@ -37,7 +37,7 @@ xdec VDDA VSS cap_cmim w=57.7u l=57.7u m=1
 * clock of seq_wake: CK1.EN.clk_en (no ICG; the flops are in reset whenever EN changes).
 * seq_wake drops clk_en on a falling edge of its clock, half a period after READY rises, and
 * raises it only in reset (EN or BIAS_OK low), so that it changes only while CK1 is low or
-* while the flops are held in reset: no runt pulse reaches a running flop. Stopped, its 44
+* while the flops are held in reset: no runt pulse reaches a running flop. Stopped, its 50
 * cells draw no clock current while READY is high; any reset restarts the clock. clk_en
 * comes from the switched domain into this always-on gate: while VDDA is off it sits near
 * VSS (VDDA clamped), and EN is low then, so the AND's output is low whatever clk_en reads.

@@ -91,8 +91,8 @@ test seq_bench-1.6 {a record without the events fails their four checks} -body {
     list [fig $r checks] [fig $r failures] [fail_names $r]
 } -result {7 4 {en_ready en_drop bias_loss clock_stop}}
 
-test seq_bench-1.7 {the counts of the bench (16 and 32) against a record of 6 and 8} -body {
-    set r [sb_counts seq_bench_ok.raw 16 32]
+test seq_bench-1.7 {the counts of the bench (16 and 56) against a record of 6 and 8} -body {
+    set r [sb_counts seq_bench_ok.raw 16 56]
     # with n1 = 16 the record's episodes are too short to release RST_INT: every count fails
     list [dict get $r code] [expr {[fig $r failures] > 0}] \
          [regexp {check release 1 rst: FAIL, RST_INT falls before its 16th CLK edge} [dict get $r out]]

@@ -23,8 +23,8 @@ test seq_reset-1.2 {READY one count early: failures in every scenario, exit 0} -
     set r [sr views=rtl rtl=[case seq_wake_short.sv]]
     # each count: READY high one edge early, and the clock stopped one edge early
     list [dict get $r code] [fig $r failures] \
-         [regexp -all {FAIL [^\n]*expected rst_int=0 ready=0 clk_en=1 after 33 edges} [dict get $r out]] \
-         [regexp -all {FAIL [^\n]*the gated clock rose 33 times after 34 edges, not 34} [dict get $r out]]
+         [regexp -all {FAIL [^\n]*expected rst_int=0 ready=0 clk_en=1 after 57 edges} [dict get $r out]] \
+         [regexp -all {FAIL [^\n]*the gated clock rose 57 times after 58 edges, not 58} [dict get $r out]]
 } -result {0 10 5 5}
 
 test seq_reset-1.3 {outputs without the asynchronous reset: unknown while EN is low} -body {
@@ -42,7 +42,7 @@ test seq_reset-1.4 {the clock-stop flop on the rising edge: a runt pulse after e
 test seq_reset-1.5 {clk_en held at 1: the clock does not stop, in every count} -body {
     set r [sr views=rtl rtl=[case seq_wake_nostop.sv]]
     list [dict get $r code] [expr {[fig $r failures] > 100}] \
-         [regexp -all {FAIL [^\n]*the gated clock rose 35 times after 35 edges, not 34} [dict get $r out]]
+         [regexp -all {FAIL [^\n]*the gated clock rose 59 times after 59 edges, not 58} [dict get $r out]]
 } -result {0 1 3}
 
 test seq_reset-2.1 {a run cut short fails} -body {

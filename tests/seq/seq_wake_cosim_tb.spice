@@ -1,9 +1,9 @@
 * seq_wake, behavioural view (d_cosim on Icarus): wake-up, count, bias loss.
 * CK1 2 MHz (rising edges at 0.25 us + k * 0.5 us), EN rises at 1.13 us,
-* BIAS_OK at 3 us (between clock edges), falls at 22 us. Expected: the
+* BIAS_OK at 3 us (between clock edges), falls at 34 us. Expected: the
 * synchroniser releases on the second CLK edge after BIAS_OK (3.75 us),
-* RST_INT falls 16 cycles later (11.75 us), READY rises 32 cycles later
-* (19.75 us), the clock stops half a period after READY (CLK_EN falls on
+* RST_INT falls 16 cycles later (11.75 us), READY rises 56 cycles later
+* (31.75 us), the clock stops half a period after READY (CLK_EN falls on
 * CLK's falling edge), and BIAS_OK falling resets both at once and restarts
 * the clock.
 * Run through tests/seq/run.tcl, which substitutes $ROOT in the view.
@@ -19,7 +19,7 @@
 Vdd   vdd 0 {vdd}
 Vck1  ck1 0 PULSE(0 {vdd} {tck/2} 1n 1n {tck/2 - 1n} {tck})
 Ven   en  0 PWL(0 0 1.13u 0 1.131u {vdd})
-Vbias bias 0 PWL(0 0 3u 0 3.001u {vdd} 22u {vdd} 22.001u 0)
+Vbias bias 0 PWL(0 0 3u 0 3.001u {vdd} 34u {vdd} 34.001u 0)
 * The macro's isolation (BIAS_OK = bias AND EN) and clock gate (CK1 AND EN
 * AND CLK_EN): for rail-to-rail levels the smallest of the voltages is their AND.
 Bclk  clk     0 V = min(V(ck1), min(V(en), V(clk_en)))
@@ -32,7 +32,7 @@ Crdy ready   0 100f
 
 .control
 set num_threads=1
-tran 2n 24u
+tran 2n 36u
 let vh = vsup / 2
 let fails = 0
 let t_bok = -1
@@ -47,10 +47,10 @@ meas tran t_bok when v(bias_ok)=vh rise=1
 meas tran t_rel when v(clk)=vh rise=2 td=3u
 meas tran t_rst when v(rst_int)=vh fall=1
 meas tran t_rdy when v(ready)=vh rise=1
-meas tran v_rst_in_reset find v(rst_int) at=22.1u
-meas tran v_rdy_in_reset find v(ready) at=22.1u
-meas tran clk_stopped max v(clk) from=20.3u to=21.9u
-meas tran clk_back max v(clk) from=22.3u to=24u
+meas tran v_rst_in_reset find v(rst_int) at=34.1u
+meas tran v_rdy_in_reset find v(ready) at=34.1u
+meas tran clk_stopped max v(clk) from=32.3u to=33.9u
+meas tran clk_back max v(clk) from=34.3u to=36u
 meas tran v_rst_early find v(rst_int) at=2u
 let n_rst = -1
 let n_rdy = -1
@@ -65,9 +65,9 @@ if abs(n_rst - 16) > 0.05
   let fails = fails + 1
   echo "seq_check: FAIL rst_int does not fall 16 cycles after the release"
 end
-if abs(n_rdy - 32) > 0.05
+if abs(n_rdy - 56) > 0.05
   let fails = fails + 1
-  echo "seq_check: FAIL ready does not rise 32 cycles after the release"
+  echo "seq_check: FAIL ready does not rise 56 cycles after the release"
 end
 if clk_stopped > 0.1 * vsup
   let fails = fails + 1

@@ -2,8 +2,8 @@
 * EN low from 0 to 11.13 us: CK1 runs but the macro's AND gate holds CLK low,
 * the flops sit in reset. Idle window 5-10 us (after the operating point and
 * 5 us of transient). EN rises at 11.13 us, BIAS_OK at 13 us, READY at about
-* 29.75 us, and seq_wake stops its clock half a period later (CLK_EN).
-* Active windows: counting 15-25 us, after READY (clock stopped) 35-45 us (20
+* 41.75 us, and seq_wake stops its clock half a period later (CLK_EN).
+* Active windows: counting 15-25 us, after READY (clock stopped) 50-60 us (20
 * clock periods each, whole periods). The currents of seq_wake (Vdd) and of
 * the two AND gates outside it (Vglue) are reported apart.
 * Needs build/seq_wake_gates.spice (make seq) and the kit's OSDI models
@@ -34,7 +34,7 @@ Crdy ready   0 100f
 .control
 set num_threads=1
 save clk rst_int ready i(vdd) i(vglue)
-tran 5n 45u
+tran 5n 60u
 let fails = 0
 let i_idle = 1
 let g_idle = 1
@@ -45,8 +45,8 @@ let t_rdy = -1
 meas tran i_idle  avg i(vdd)   from=5u  to=10u
 meas tran g_idle  avg i(vglue) from=5u  to=10u
 meas tran i_count avg i(vdd)   from=15u to=25u
-meas tran i_ready avg i(vdd)   from=35u to=45u
-meas tran g_ready avg i(vglue) from=35u to=45u
+meas tran i_ready avg i(vdd)   from=50u to=60u
+meas tran g_ready avg i(vglue) from=50u to=60u
 meas tran t_rdy when v(ready)=0.66 rise=1
 * Source currents are negative when the source delivers: report -I.
 let idle_na  = -i_idle * 1e9
@@ -57,7 +57,7 @@ let gready_na = -g_ready * 1e9
 echo "seq_idd: EN low, clock held low: seq_wake $&idle_na nA, AND gates $&gidle_na nA"
 echo "seq_idd: EN high, counting: seq_wake $&count_na nA"
 echo "seq_idd: EN high, after READY (clock stopped): seq_wake $&ready_na nA, AND gates $&gready_na nA"
-if i_idle > 0 | i_count > 0 | i_ready > 0 | t_rdy < 25u | t_rdy > 35u
+if i_idle > 0 | i_count > 0 | i_ready > 0 | t_rdy < 37u | t_rdy > 47u
   let fails = fails + 1
   echo "seq_check: FAIL a current or the READY edge was not measured"
 end
