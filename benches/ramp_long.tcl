@@ -8,7 +8,7 @@
 # CORNER, seq_wake in d_cosim, the 50 us ramp of CI), which prints its figures and leaves the
 # corner's deck (run.sp: the kit's models, the options) and netlist (cells.spice: the extracted
 # core) in its folder. Then benches/ramp.sp again with that header and netlist, its ramp and
-# record set to tramp and tstop where given (else the deck's own, 50 us and 82 us), and seq_wake either in d_cosim (view=cosim) or as the routed
+# record set to tramp and tstop where given (else the deck's own, 50 us and 78 us), and seq_wake either in d_cosim (view=cosim) or as the routed
 # netlist of the OpenROAD flow on the kit's cells at transistor level (view=routed,
 # build/seq_wake_routed.spice from make flow; the cells it calls that the bench's netlist lacks
 # are taken from the kit's sg13g2_stdcell.spice; the run's own transient options, not
