@@ -70,8 +70,8 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
 - **Wake-up (EN rises).** VDDA comes up through the header; the start-up branch kicks the
   reference; BIAS_OK rises once the loop current is up and the clock is seen; the sequencer
   (a two-flop synchroniser, then a cycle counter) releases the integrators 16 clock cycles
-  after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 32
-  (16 us). Wake-up time (tails within 1 %, output common mode within 10 mV, READY high) is
+  after the synchroniser's release (two cycles after BIAS_OK) and raises READY after 56
+  (28 us; READY near 30.5 us after EN at tt). Wake-up time (tails within 1 %, output common mode within 10 mV, READY high) is
   in the table.
 - **Active (READY high).** The sequencer stops its own clock half a period after READY
   rises (its clk_en, the third input of the always-on clock AND, falls while the clock is
@@ -79,9 +79,10 @@ fast_hot (ff, 1.32 V, 70 C, bcs passives).
 - **Supply ramp with EN tied high.** BIAS_OK stays low from VDDA = 0 until VDDA is in range
   and the loop current is up (detector Z, whose 'good' needs a copy of the loop current that
   passes only with enough supply), so the sequencer is held in reset while its supply rises:
-  BIAS_OK rose at VDDA 0.69 / 0.80 / 0.94 V (fast_hot / tt / slow_cold) on a 50 us ramp, and
-  READY 7.0 / 14.5 / 24.5 us after the tails had settled (ramp bench, extracted core, seq_wake
-  in d_cosim; docs/failures.md).
+  BIAS_OK rose at VDDA 0.70 / 0.81 / 0.94 V (fast_hot / tt / slow_cold) on a 50 us ramp, and
+  READY 3.5 / 10.5 / 20.5 us after the tails had settled (ramp bench, extracted core, seq_wake
+  in d_cosim, N2 = 56; docs/failures.md). The tails follow VDDA until the ramp ends, so the
+  count to READY (28 us) is set by the ramp rather than by the settling from a steady supply.
 - **Loss of clock or bias (EN high).** The clock-loss detector (Y) and the loop-current
   detector (X) pull BIAS_OK low; the sequencer returns to reset at once (RST_INT high, READY
   low) and counts again from the start once both are back.
@@ -167,9 +168,9 @@ slow_cold / fast_hot).
 | core (ref_scbeta, bias_dist: K and alpha arrays, mirrors, Cs, Cp, Ct, VCM cap, detectors) | 38 920 um2 | drawn: signoff's area figure core.area_um2 (the CI runs of fbbdf88 and e99642d) |
 | biquad (4 gm_cell, Cd1 2 x 23.9 um squares, Cd2 2 x 36.7 um squares, reset switches) | about 11 100 um2 | estimated: 2.05 x (5 420 um2 of gate and MIM plate area) |
 | header PMOS and VDDA decoupling (5 pF MIM, 57.7 um square) | about 6 800 um2 | estimated: 2.05 x 3 334 um2 |
-| seq_wake through the OpenROAD flow (44 cells, 775 um2 of cells, fill) | 8 710 um2 | the flow's die, 93.33 x 93.33 um (make flow with the clock stop, flow/seq_flow.tcl) |
+| seq_wake through the OpenROAD flow (50 cells, 884 um2 of cells, fill) | 9 582 um2 | the flow's die, 97.89 x 97.89 um (make flow with N2 = 56 and the clock stop, flow/seq_flow.tcl) |
 | always-on gates (EN buffer, header inverter, clock AND3, READY AND) | 34 um2 | the kit's Liberty areas (7.26 + 5.44 + 12.70 + 9.07 um2) |
-| **macro** | **about 65 600 um2 (0.066 mm2)** | sum; the plan's target was 0.06 mm2 |
+| **macro** | **about 66 400 um2 (0.066 mm2)** | sum; the plan's target was 0.06 mm2 |
 
 The rule of the estimates: the drawn core takes 2.05 times its gate (W x L) and MIM plate
 area (38 920 um2 against 2 856 um2 of gates and 16 086 um2 of MIM in its schematic), and the

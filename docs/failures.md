@@ -84,6 +84,7 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   Open: with the count shortened to 16 us, READY would come about 16 us earlier, before the
   tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
   there, which at slow_cold would leave no margin under 1.08 V.
+  It did (N2 = 32: -8.47 us at fast_hot); N2 = 56 holds the ramp rows (Sequencer, below).
 - **On a 1 ms ramp READY rose 95 us before the tails were within 1 % of their final values
   (make ramp-slow, commit feee428: tt, d_cosim, record to 1.02 ms, 519 s of ngspice).** BIAS_OK
   rose once, at 638.2 us (VDDA 0.760 V); RST_INT stayed at VDDA and READY at VSS until then
@@ -237,6 +238,37 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   Fix: supply_total takes that part as zero within 1 pA (meas/lib/figures.tcl, tcltest
   figures-9.4); a part below -1 pA, and the macro's and the logic's parts at or below zero,
   still fail.
+- **With N2 = 32 READY rose before the tails settled on the supply ramp (row
+  ramp_ready_after_bias).** benches/ramp.sp (EN tied high, VDD from 0 in 50 us, seq_wake in
+  d_cosim; `signoff sim signoff/tunella.toml ramp` on the merge of branch ramp, 460137e):
+  ready_margin_us -1.47 at tt and -8.47 at fast_hot; the synchroniser released at about
+  34.5 / 28.0 us, READY 16 us later, and the tails settled within 1 % only at 52.0 / 52.5 us,
+  just after the ramp ends. Cause: on the ramp the tails follow VDDA (about 1 % per 0.1 V), so
+  any count that ends before the ramp does fails, whatever the settling from a steady supply
+  (the wakeup bench's 9 to 12 us). Fix: N2 = 56 (READY 28 us after the release; N1 stays 16;
+  the counter takes six bits, one flop more); the wake-up aim of 20 us (architecture's table)
+  is given up for the ramp rows: READY near 30.5 us after EN at tt, within the 60 us of the
+  specification. Ramp bench, this worktree (`signoff sim ... ramp` at each corner): READY at
+  56.03 / 62.53 / 72.53 us against the tails' 52.5 / 52.0 / 52.0 us, ready_margin_us 3.53 /
+  10.53 / 20.53 at fast_hot / tt / slow_cold; BIAS_OK last up at VDDA 0.700 / 0.808 / 0.945 V;
+  rst_low_v_max 0, ready_high_v_max 1.9e-4 / 3.1e-5 / 3.0e-5 V, READY once: the four ramp rows
+  met. The routed seq_wake: 50 cells, 884 um2 of cells, die 97.89 um (44, 775 um2, 93.33 um
+  with N2 = 32), 0 violations, worst slack 0.151 ns (`signoff sim ... seq_flow`).
+- **With N2 = 56 the supply bench's logic run stopped on 'timestep too small' at 11.0 us at tt**
+  (node xdrv.net3, the clock gate copy's NAND stack; 5 ns step limit), on the new routed
+  netlist (50 cells). Trials of that run's deck alone at tt: a 4 ns limit stopped at 2.01 us
+  (xdrv.net3), 2.5 ns at 17.0 us (xseq.net3); 1 fF on every node (cshunt 1e-15) with the 5 ns
+  limit ran through in 8.4 min (idd_logic_ua 0.009732, READY 30.513 us). Fix: cshunt 1e-15 in
+  benches/supply_logic.sp (1 fF against the cells' own femtofarads; with N2 = 32 the same
+  trial read 8.93 nA against the step limit's 8.77). The bench then refused the parts: READY
+  at 30.513 us in the logic's run against 31.533 us in the macro's (supply_total allows 0.125
+  us). Cause: since detector Z (the merge of branch ramp) the macro's BIAS_OK rises about 1 us
+  later at tt, so its synchroniser releases one edge later (3.51 us) than the logic run's
+  stand-in BIAS_OK at 1.63 us let it; the same held with N2 = 32. Fix: the stand-in BIAS_OK
+  at 2.63 us. With it (and cshunt) `signoff sim signoff/tunella.toml supply --corner tt`
+  stopped again in the logic run, at 27.0 us on node clk (the macro's part ran: idd_macro_ua
+  5.1792, READY 31.533 us, VDDA 1.19618 V). State: open; the logic run's stops follow its
+  round-off (three nodes, four step settings), so the next trials are on the deck alone.
 - **Icarus traps in the reset test**: the kit's Verilog models fail with -gspecify ("sorry:
   ifnone with an edge-sensitive path"), so they run without it; `until` is a SystemVerilog
   keyword; a `case` on a string fails in vvp ("%cmp/u operand width mismatch"), `if`/`else`
