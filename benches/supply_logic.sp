@@ -27,8 +27,9 @@
 * (cshunt): with N2 = 56's routed netlist the run stopped on 'timestep too small' at 11.0 us
 * (5 ns step limit), 2.0 us (4 ns) and 17.0 us (2.5 ns) at tt, each on a floating node of a
 * NAND stack (xdrv.net3, xseq.net3); with 1 fF it ran through with BIAS_OK at 1.63 us, and
-* stopped at 27.0 us (node clk) with it at 2.63 us: open (docs/failures.md).
-.option maxord=2 abstol=1e-14 vntol=1e-7 rshunt=1e12 cshunt=1e-15
+* stopped at 27.0 us (node clk) with it at 2.63 us. And trtol 1 (ngspice's default is 7; make
+* ramp-routed runs the same cells with it): with it the run went through (docs/failures.md).
+.option maxord=2 abstol=1e-14 vntol=1e-7 rshunt=1e12 cshunt=1e-15 trtol=1
 
 .include ../build/seq_wake_routed.spice
 

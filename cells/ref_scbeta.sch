@@ -644,7 +644,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4460 530 0 0 {name=na6 l=0.13u w=0.3u ng=1 m=1 mo
 C {lab_pin.sym} 4440 530 0 0 {name=l101 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 4480 530 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 4760 210 0 0 {name=l103 sig_type=std_logic lab=okn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 340 0 0 {name=mz l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 340 0 0 {name=mz l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2100 340 0 0 {name=l104 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 430 0 0 {name=msp l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2100 430 0 0 {name=l105 sig_type=std_logic lab=VBN_REF}
@@ -659,10 +659,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2120 650 0 0 {name=sz2 l=1u w=0.15u ng=1 m=1 mode
 C {lab_pin.sym} 2100 650 0 0 {name=l111 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2160 650 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2240 630 0 0 {name=cz model=cap_cmim w=2u l=2u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2380 490 0 0 {name=czh model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 2380 490 0 0 {name=czh model=cap_cmim w=10u l=3.5u m=1 spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 2100 460 0 0 {name=l113 sig_type=std_logic lab=Z}
 T {supply and loop-current detector Z (below: its sizes)} 1700 890 0 0 0.45 0.45 {}
-T {mz 2/1: a copy of M1 (I_PTAT/24, about 22 nA) pulls Z up
+T {mz 2/0.3: M1 at a third of its length (about 3 x 11 nA) pulls Z up
 through msp 0.15/2, gate VBN_REF, which passes it only once
 VDDA > VBN_REF + VSG + VDS,sat: Z needs the supply as well as
 the current (BIAS_OK rose at VDDA 0.69, 0.80, 0.94 V at ff 70 C,
@@ -670,8 +670,12 @@ tt, ss 0 C in the ramp bench on the extracted core).
 mh 0.3/0.5 bypasses msp once BIAS_OK is high (okn low):
 hysteresis} 1700 940 0 0 0.28 0.28 {}
 T {sz1, sz2 0.15/1 empty cz (2 x 2 um, 7.5 fF) to VSS each
-period: a sink of cz f V(Z), 9 nA at VDDA/2, the reference
-that the copy must beat (at about 45 % of its current); czh
-3.5 x 3.5 um holds Z. At any VDDA, no loop current leaves Z
+period: a sink of cz f V(Z), 18 nA at 1.2 V: the copy beats it
+about twice over, so Z sits near VDDA (at 2/1, 11 nA, Z sat at
+0.73 to 0.81 V, in the NAND's conducting range: 0.5 uA more
+supply current at tt, docs/failures.md); czh
+10 x 3.5 um (about 55 fF) holds Z: the charge that cz takes each
+period drops Z by about 12 % (3.5 x 3.5 um let it drop by 30 %,
+into the NAND's conducting range, each period). At any VDDA, no loop current leaves Z
 at VSS: its 'good' needs current (RV-10)} 2300 940 0 0 0.28 0.28 {}
 C {lab_pin.sym} 4500 440 0 1 {name=l114 sig_type=std_logic lab=VSS}

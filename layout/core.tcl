@@ -589,7 +589,7 @@ proc smim {name w l x yb top bot} {
 set pdevs {
     g1a 0.5 0.13 n1 CK1 VDDA      g1b 0.5 0.13 n1 EN_A VDDA     p1a 0.5 0.13 p1 n1 VDDA
     g2a 0.5 0.13 n2 CK2 VDDA      g2b 0.5 0.13 n2 EN_A VDDA     p2a 0.5 0.13 p2 n2 VDDA
-    pd1 0.5 0.13 vbp EN_A VDDA    mz 2 1 ze vbp VDDA            msp 0.15 2 Z VBN_REF ze
+    pd1 0.5 0.13 vbp EN_A VDDA    mz 2 0.3 ze vbp VDDA            msp 0.15 2 Z VBN_REF ze
     mh 0.3 0.5 Z okn ze
     sx1 0.15 1 tx n1 VDDA         sx2 0.15 1 X n2 tx            px 0.3 0.13 X EN_A VDDA
     st2 0.3 0.5 okx X s1          st1 0.3 0.5 s1 X VDDA         st5 0.3 0.5 s1 okx VSS 
@@ -619,7 +619,7 @@ set ndevs {
 # between the lower tier's drops.
 set mims {cx 2 2 tx VSS  cxk 2 2 X VDDA  chm 8 8 hm VDDA  chv 8 8 hv VDDA  cy0 3.5 3.5 Y VSS
           cy 4.5 4.5 ty VSS}
-set mims2 {cko 2.6 6 okx VSS  cky 2.6 6 oky VSS  cz 2 2 zs VSS  czh 3.5 3.5 Z VSS}
+set mims2 {cko 2.6 6 okx VSS  cky 2.6 6 oky VSS  cz 2 2 zs VSS  czh 10 3.5 Z VSS}
 # logic tracks, bottom to top (NMOS-only nets low, PMOS-only nets high)
 set lnets {VSS g1m g2m inj tym nam nam2 zs vs VCM vg s2 ty VBN_REF p1 p2 CK1 CK2 EN_A n1 n2
            okx oky okn BIAS_OK X Y Z tx s1 ze vbp vbpt hm hv VDDA}

@@ -86,6 +86,19 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   tails settle at fast_hot (7.03 us of margin here), unless BIAS_OK waits for about 0.94 V
   there, which at slow_cold would leave no margin under 1.08 V.
   It did (N2 = 32: -8.47 us at fast_hot); N2 = 56 holds the ramp rows (Sequencer, below).
+- **Detector Z sat in the middle of the supply and cost about 0.5 uA of active current.** The
+  supply bench at tt after the merge of branches ramp and seq read idd_macro_ua 5.1221 (4.4475
+  before detector Z; `signoff sim signoff/tunella.toml supply --corner tt`, commit 74ec648). The
+  macro deck run by hand with Z saved (the same netlist): Z between 0.733 and 0.811 V after
+  READY, BIAS_OK high. Cause: mz 2/1 copies M1 at a 24th of the loop current, about 11 nA (not
+  the 22 nA of the first estimate), less than the switched sink cz f V(Z) (18 nA at 1.2 V), so Z
+  settled where the two meet, in the conducting range of the NAND3 and of BIAS_OK's inverter
+  (na5 on against na6's stack); the charge that cz takes each period also dropped Z by 30 %
+  (czh 3.5 x 3.5 um). First trial: czh 10 x 3.5 um (dip about 12 %): idd_macro_ua 4.9658. Second:
+  mz 6/1 would not draw in its slot of the P row (DRC and LVS failed). Fix: mz 2/0.3 (about
+  three times the current) and czh 10 x 3.5 um: Z between 1.105 and 1.196 V after READY and the
+  macro's mean current over 32.5 to 37.5 us 4.542 uA against 5.005 uA (the same hand run);
+  DRC 0, LVS match.
 - **On a 1 ms ramp READY rose 95 us before the tails were within 1 % of their final values
   (make ramp-slow, commit feee428: tt, d_cosim, record to 1.02 ms, 519 s of ngspice).** BIAS_OK
   rose once, at 638.2 us (VDDA 0.760 V); RST_INT stayed at VDDA and READY at VSS until then
@@ -302,8 +315,10 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   stand-in BIAS_OK at 1.63 us let it; the same held with N2 = 32. Fix: the stand-in BIAS_OK
   at 2.63 us. With it (and cshunt) `signoff sim signoff/tunella.toml supply --corner tt`
   stopped again in the logic run, at 27.0 us on node clk (the macro's part ran: idd_macro_ua
-  5.1792, READY 31.533 us, VDDA 1.19618 V). State: open; the logic run's stops follow its
-  round-off (three nodes, four step settings), so the next trials are on the deck alone.
+  5.1792, READY 31.533 us, VDDA 1.19618 V). Fix: trtol 1 in the logic run (ngspice's default is
+  7; make ramp-routed needed it for the same cells): `signoff sim signoff/tunella.toml supply
+  --corner tt` ran through (commit 74ec648 with it: idd_logic_ua 0.0097319, READY 31.534 us in
+  both runs).
 - **Icarus traps in the reset test**: the kit's Verilog models fail with -gspecify ("sorry:
   ifnone with an edge-sensitive path"), so they run without it; `until` is a SystemVerilog
   keyword; a `case` on a string fails in vvp ("%cmp/u operand width mismatch"), `if`/`else`
