@@ -71,8 +71,15 @@ test seq_reset-2.5 {an unknown view or argument fails} -body {
          [failed [sr speed=9] {unknown argument 'speed=9'}]
 } -result {{1 0 1} {1 0 1}}
 
-test seq_reset-2.6 {a netlist that does not compile fails} -body {
-    failed [sr views=gates gates=[case seq_wake_badcell.v]] {iverilog failed on the gates view}
+test seq_reset-2.6 {a netlist that does not compile fails} -setup {
+    # a fresh copy, so that the case is not refused as older than the RTL (its checkout time
+    # against rtl/seq_wake.sv's depends on the order git writes them)
+    file mkdir $::seq_reset_work
+    set bad [file join $::seq_reset_work seq_wake_badcell.v]
+    file copy -force [case seq_wake_badcell.v] $bad
+    file mtime $bad [clock seconds]
+} -body {
+    failed [sr views=gates gates=$bad] {iverilog failed on the gates view}
 } -result {1 0 1}
 
 cleanupTests
