@@ -3,12 +3,14 @@
 #   tclsh meas/runcost.tcl root=DIR [out=FILE]
 #
 # DIR is a signoff run's folder (build/signoff/NAME). signoff writes each run's command
-# file (run.log.cmd) when the run starts and its log (run.log) until it ends, so the
-# difference of their modification times is the run's wall time, to the second. Runs are
+# file when the run starts and its log until it ends (run.log.cmd and run.log for a deck,
+# command.log.cmd and command.log for a command bench), so the difference of their
+# modification times is the run's wall time, to the second; the runs that a command bench
+# makes inside its own folder are part of its run (their logs have no command file). Runs are
 # grouped by their path under DIR less the last folder (the corner or sample), e.g.
 # spec/corner, faults/cmfb_polarity/spec/cmfb: the group's runs, their total and their
-# longest wall time. A run with one of the two files and not the other, a log older than
-# its command file, or no run at all is an error. Writes the table (markdown) to OUT when
+# longest wall time. A command file without its log, a log older than its command file, or
+# no run at all is an error. Writes the table (markdown) to OUT when
 # given.
 #
 # Prints: runs (in all), run_s (the sum of the runs' wall times), longest_s.
@@ -17,12 +19,16 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require tunella::meas
 namespace path ::tunella::meas
 
-# Every folder under dir (itself included) that holds run.log.cmd or run.log.
+# Every run under dir (itself included): a list of folder, command file and log. A command
+# bench's folder is not searched further.
 proc run_dirs {dir} {
-    set out {}
-    if {[file exists [file join $dir run.log.cmd]] || [file exists [file join $dir run.log]]} {
-        lappend out $dir
+    foreach stem {run command} {
+        set cmd [file join $dir $stem.log.cmd]
+        if {[file exists $cmd]} {
+            return [list [list $dir $cmd [file join $dir $stem.log]]]
+        }
     }
+    set out {}
     foreach sub [lsort [glob -nocomplain -types d -directory $dir *]] {
         lappend out {*}[run_dirs $sub]
     }
@@ -39,13 +45,10 @@ main [info script] {
     set total 0
     set longest 0
     set count 0
-    foreach dir [run_dirs $root] {
-        set cmd [file join $dir run.log.cmd]
-        set log [file join $dir run.log]
-        foreach f [list $cmd $log] {
-            if {![file exists $f]} {
-                error "[file tail $f] is missing in $dir"
-            }
+    foreach run [run_dirs $root] {
+        lassign $run dir cmd log
+        if {![file exists $log]} {
+            error "[file tail $log] is missing in $dir"
         }
         set s [expr {[file mtime $log] - [file mtime $cmd]}]
         if {$s < 0} {

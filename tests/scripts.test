@@ -418,7 +418,8 @@ proc runcost_tree {spec} {
     foreach {path start end} $spec {
         set dir [file join $root {*}[split $path /]]
         file mkdir $dir
-        foreach {name t} [list run.log.cmd $start run.log $end] {
+        set stem [expr {[string match */command* $path] ? "command" : "run"}]
+        foreach {name t} [list $stem.log.cmd $start $stem.log $end] {
             if {$t eq ""} continue
             close [open [file join $dir $name] w]
             file mtime [file join $dir $name] $t
@@ -429,15 +430,21 @@ proc runcost_tree {spec} {
 
 test runcost-1.1 {runs grouped by bench, their sums and the longest} -body {
     set tree [runcost_tree {spec/corner/tt 1000 1180 spec/corner/slow_cold 1000 1200
-                            spec/pdown/fast_hot 1100 1240 faults/f1/spec/corner/tt 2000 2090}]
+                            spec/pdown/fast_hot 1100 1240 faults/f1/spec/corner/tt 2000 2090
+                            spec/supply/command 3000 3300}]
+    # a command bench's own inner run (a log and no command file) is part of its run
+    set inner [file join $tree spec supply command macro]
+    file mkdir $inner
+    close [open [file join $inner run.log] w]
     set out [file join $::runcost_tmp runcost.md]
     set r [run runcost.tcl root=$tree out=$out]
     set f [open $out]; set table [read $f]; close $f
     list [fig $r runs] [fig $r run_s] [fig $r longest_s] \
          [regexp {\| spec/corner \| 2 \| 380 \| 200 \|} $table] \
          [regexp {\| faults/f1/spec/corner \| 1 \| 90 \| 90 \|} $table] \
-         [regexp {\| spec/pdown \| 1 \| 140 \| 140 \|} $table]
-} -result {4 610 200 1 1 1}
+         [regexp {\| spec/pdown \| 1 \| 140 \| 140 \|} $table] \
+         [regexp {\| spec/supply \| 1 \| 300 \| 300 \|} $table]
+} -result {5 910 300 1 1 1 1}
 
 test runcost-2.1 {fails on a run with no log} -body {
     failed [run runcost.tcl root=[runcost_tree {spec/corner/tt 1000 1180 spec/hd3/tt 1000 {}}]] \

@@ -295,8 +295,9 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   any count that ends before the ramp does fails, whatever the settling from a steady supply
   (the wakeup bench's 9 to 12 us). Fix: N2 = 56 (READY 28 us after the release; N1 stays 16;
   the counter takes six bits, one flop more); the wake-up aim of 20 us (architecture's table)
-  is given up for the ramp rows: READY near 30.5 us after EN at tt, within the 60 us of the
-  specification. Ramp bench, this worktree (`signoff sim ... ramp` at each corner): READY at
+  is given up for the ramp rows (with N2 = 32 the wakeup bench read 18.402 us at slow_cold,
+  ready_margin_us 3.03, `signoff sim` on 637d3d6): READY near 30.5 us after EN at tt, within
+  the 60 us of the specification. Ramp bench on commit 1cce2aa (`signoff sim ... ramp` at each corner): READY at
   56.03 / 62.53 / 72.53 us against the tails' 52.5 / 52.0 / 52.0 us, ready_margin_us 3.53 /
   10.53 / 20.53 at fast_hot / tt / slow_cold; BIAS_OK last up at VDDA 0.700 / 0.808 / 0.945 V;
   rst_low_v_max 0, ready_high_v_max 1.9e-4 / 3.1e-5 / 3.0e-5 V, READY once: the four ramp rows
@@ -550,6 +551,19 @@ are from the runs named with them; "tt" is the typical corner (tt, 1.2 V, 27 C).
   run before. The logic's run, as the whole-macro deck before it, runs through the same way
   every time, but a change to seq_wake or the flow can make it stop as the moved starts above
   did; the row then fails.
+
+- **pdown's operating point at VDD ran at 0.5 V (a lost control vector).** The deck with the
+  inputs at three levels (`signoff sim signoff/tunella.toml pdown --corner fast_hot`, first
+  version) took VDD's level with `let vddv = v(vdd)` after the first `op` and used it in `alter`
+  after the second: each `op` makes a new plot, so vddv was gone ('no such vector vddv') and
+  the third operating point ran with the inputs still at 0.5 V. Fix: the level goes into a
+  shell variable (`set vddval = "$&vddv"`), which outlives the plot; the run then printed all
+  three operating points (13.181 nA each) and the transient's three segments.
+- **seq_reset-2.6 failed on a checkout, not on a bug.** After the merge of branch seq its case
+  tests/cases/seq_wake_badcell.v was older than rtl/seq_wake.sv, and seq_reset.tcl refuses a
+  netlist older than the RTL before it compiles it, so the test's expected 'iverilog failed'
+  never came (`tclsh tests/all.tcl`, 262 of 263). Fix: the test runs a copy made at the time
+  of the run.
 
 ## Measurements
 
