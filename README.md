@@ -143,6 +143,14 @@ benches are paid for from what the corner row's samples and the whole-macro reco
 Long records stay make targets: `make ramp-routed` (2266 s at one thread) and `make
 ramp-slow` (519 s), docs/failures.md.
 
+The CI run of 11c11d1 (the same design and decks, with this README's tables, pending's new rows
+and meas/runcost.tcl's reading of command benches): SIGNOFF PASS on both configurations, spec
+24 of 24 and faults 3 of 3 (tunella.toml), spec 2 of 2 and faults 2 of 2 (core.toml), the same
+results table to the last digit; CI wall time 1397 s, make test's CPU time 8332.0 + 66.0 s =
+8398.0 s, 140.0 core-minutes; the runs' wall time 8221 s (tunella.toml) and 1172 s
+(core.toml), the corner row's 23 runs 3372 s of them. The two runs' CPU times (155.6 and
+140.0 core-minutes for the same work) show how much the machine's load moves the figure.
+
 ## Use
 
 Two commands, from a fresh clone:

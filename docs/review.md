@@ -52,6 +52,6 @@ that shows it. Figures: the CI run of 94bfc9f (README, Results) unless a row nam
 | RV-13 duplicate instance names in the extraction | layout/extract.tcl numbers every instance once, the MIMs in the MOS devices' numbering | covered: build/core_ext.spice of the CI run of 94bfc9f, 113 instances, every X name once |
 | RV-14 (serious) once the filter is drawn a circuit fault would patch the schematic | nothing yet (the filter is not drawn) | open (the next issue) |
 | RV-15 (serious) a ramp bench that cannot fit CI or cannot see the flops | the 50 us ramp with the d_cosim view in CI at every corner, judged from VDDA = 0.3 V (the deck says what the view cannot show); the routed-netlist ramp at slow_cold and the 1 ms ramp are make targets, run once | covered: ramp in CI, 108 s for its three runs; make ramp-routed 2266 s and make ramp-slow 519 s, run once each (docs/failures.md) |
-| RV-16 (serious) CI and area budgets spent | records end at READY + settling + the window (corner and hd3 94 us, spur 64, wakeup 62, supply 37.5; noise and stability settle the core over 35 us, not 50), the CM window inside the noise bench, power-down levels in one deck, the long ramps as make targets, a cost table in the README (meas/runcost.tcl) and make test's CPU time from bash's time; the area levers belong to the macro's layout | partly: CI 1510 s wall, 155.6 core-minutes of CPU (aim 150); the cost table in the README; the area is the issue that draws the macro's |
+| RV-16 (serious) CI and area budgets spent | records end at READY + settling + the window (corner and hd3 94 us, spur 64, wakeup 62, supply 37.5; noise and stability settle the core over 35 us, not 50), the CM window inside the noise bench, power-down levels in one deck, the long ramps as make targets, a cost table in the README (meas/runcost.tcl) and make test's CPU time from bash's time; the area levers belong to the macro's layout | partly: CI 1510 s wall, 155.6 core-minutes of CPU (aim 150); 1397 s and 140.0 core-minutes in the CI run of 11c11d1; the cost table in the README; the area is the issue that draws the macro's |
 | RV-17 (serious) the macro's LVS would name the wrong sequencer netlist and merge two supplies | nothing yet (the macro is not drawn) | open (the issue that draws the macro) |
 | RV-18 (serious) a spur record on the extracted macro would measure the mismatch draw | nothing yet (the macro is not drawn) | open (the issue that draws the macro) |
