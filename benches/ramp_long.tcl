@@ -43,13 +43,11 @@ foreach key {tramp tstop} {
 }
 
 # 1. The CI bench at the corner, through signoff: its figures and its deck and netlist.
-set sim [file normalize [file join $root build signoff ramp_long_$corner]]
-puts "== signoff sim $config ramp --corner $corner"
-if {[catch {exec signoff sim $config ramp --corner $corner --samples 0 --out $sim 2>@1} text]} {
-    puts $text
-    fail "signoff sim ramp failed at $corner"
+if {[catch {signoff_sim $root $config ramp $corner \
+        [file normalize [file join $root build signoff ramp_long_$corner]]} got]} {
+    fail $got
 }
-puts $text
+set sim [lindex $got 0]
 set run [file join $sim spec ramp $corner]
 foreach path [list [file join $run run.sp] [file join $run cells.spice]] {
     if {![file readable $path]} {

@@ -217,17 +217,25 @@ proc ::tunella::meas::run_ngspice_side_by_side {runs} {
     return $texts
 }
 
-# signoff_sim root config bench -> {folder summary}: signoff sim CONFIG BENCH at tt (no
-# mismatch samples), its summary printed; the folder of its runs is
-# ROOT/build/signoff/NAME.sim.BENCH, which must exist. A failed run is an error.
-proc ::tunella::meas::signoff_sim {root config bench} {
-    puts "== signoff sim $config $bench --corner tt"
-    if {[catch {exec signoff sim $config $bench --corner tt --samples 0 2>@1} text]} {
+# signoff_sim root config bench ?corner? ?out? -> {folder summary}: signoff sim CONFIG BENCH
+# at CORNER (tt; no mismatch samples), its summary printed; the folder of its runs is OUT
+# (signoff's --out) when given, else ROOT/build/signoff/NAME.sim.BENCH, and must exist. A
+# failed run is an error.
+proc ::tunella::meas::signoff_sim {root config bench {corner tt} {out ""}} {
+    puts "== signoff sim $config $bench --corner $corner"
+    set cmd [list signoff sim $config $bench --corner $corner --samples 0]
+    if {$out ne ""} {
+        lappend cmd --out $out
+    }
+    if {[catch {exec {*}$cmd 2>@1} text]} {
         puts $text
-        error "signoff sim $bench failed"
+        error "signoff sim $bench failed at $corner"
     }
     puts $text
-    set folder [file join $root build signoff [file rootname [file tail $config]].sim.$bench]
+    set folder $out
+    if {$folder eq ""} {
+        set folder [file join $root build signoff [file rootname [file tail $config]].sim.$bench]
+    }
     if {![file isdirectory $folder]} {
         error "signoff sim left no folder $folder"
     }
