@@ -22,7 +22,8 @@
 # number of its rises from the span's start (a BIAS_OK already above half of VDDA there
 # counts as one, at the span's start).
 # A VDDA that never reaches `from`, an RST_INT that never falls or a READY that never rises
-# (by ready_min volts) fails the run.
+# (by ready_min volts), or either released before the judged span (less `edge`) has begun,
+# fails the run.
 #
 # Prints: rst_low_v_max, ready_high_v_max, ready_rises, ready_margin_us, t_from_us,
 # t_release_us, t_ready_us, t_settle_us, and with bias_ok t_bias_ok_us, vdda_bias_ok_v,
@@ -78,7 +79,7 @@ main [info script] {
     set low [lmap r $rst v $vdda {expr {$v - $r}}]
     set rmax [largest $t $low $t0 [expr {$release - $edge}]]
     if {$rmax eq ""} {
-        set rmax 0.0
+        error "RST_INT is released before VDDA reaches $from V, or within edge of it"
     }
 
     # READY: its last rise through half its final level.

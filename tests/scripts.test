@@ -322,6 +322,10 @@ test ramp-2.4 {fails when VDDA never reaches the span's start} -body {
     failed [run ramp.tcl raw=[case ramp.raw] {*}$ramp_args from=1.5] {never rises through 1.5 V}
 } -result {1 0 1}
 
+test ramp-2.5 {fails when RST_INT is released before the judged span has begun} -body {
+    failed [run ramp.tcl raw=[case ramp.raw] {*}$ramp_args edge=1] {RST_INT is released before}
+} -result {1 0 1}
+
 # ---- wakeup ----------------------------------------------------------------------------
 
 test wakeup-1.1 {tails, common mode, READY and the reset step} -body {
