@@ -53,8 +53,8 @@ limit over the corners shown.
 
 | row | limit | tt | slow_cold | fast_hot | margin | status |
 |---|---|---|---|---|---|---|
-| corner frequency, typical | 95 to 105 kHz | 100.03 kHz |  |  | 4.97 kHz | met |
-| corner frequency, every corner (extracted core) | 88 to 112 kHz | 100.03 kHz | 96.91 kHz | 104.01 kHz | 7.99 kHz | met |
+| corner frequency, typical (extracted core, 0.1 pF per output) | 95 to 105 kHz | 100.03 kHz |  |  | 4.97 kHz | met |
+| corner frequency, every corner (extracted core, 0.1 pF per output) | 88 to 112 kHz | 100.03 kHz | 96.91 kHz | 104.01 kHz | 7.99 kHz | met |
 | corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 97.24 to 101.86 kHz |  |  | 9.24 kHz | met |
 | HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.03 | 46.51 | 50.35 | 11.51 | met |
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.15 | 44.86 | 43.22 | 5.22 | met |

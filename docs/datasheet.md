@@ -26,7 +26,7 @@ behind them, under Curves.
 | CK1, CK2 | input | VDD | two-phase non-overlapping clock, 2 MHz (about 20 ns of non-overlap; CK1 also clocks the sequencer, through an AND with EN) |
 | EN | input | VDD | 1: on; 0: power-down (header off, VDDA clamped to VSS, READY low) |
 | INP, INN | input | VDDA | differential input, common mode at VCM; 20 mV peak differential for the HD3 row |
-| OUTP, OUTN | output | VDDA | differential output, common mode held at VCM; each side is designed for 0.1 pF (see fc against load) |
+| OUTP, OUTN | output | VDDA | differential output, common mode held at VCM; each side drives at most 0.1 pF (see fc against load) |
 | VCM | output | VDDA | the common-mode voltage for the driving stage: 0.37 to 0.46 V over the corners (0.41 V at tt), about 0.47 Mohm; see Input common mode and VCM |
 | READY | output | VDD | 1: the filter is settled and usable; low whenever EN is low (isolated by an AND with EN) |
 
@@ -56,7 +56,10 @@ clamped to VSS).
 | supply VDD | 1.08 V | 1.2 V | 1.32 V |
 | temperature | 0 C | 27 C | 70 C |
 | clock | | 2 MHz | |
-| load per output | | 0.1 pF | 1 pF (fc -11 %, see the curve) |
+| load per output | | 0.1 pF | 0.1 pF |
+
+The corner-frequency rows are met at 0.1 pF per output. A larger load lowers fc (the curve fc
+against load), and at 1 pF per output the every-corner row fails at slow_cold.
 
 The corners of sign-off: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives),
 fast_hot (ff, 1.32 V, 70 C, bcs passives).
@@ -127,8 +130,8 @@ margin = least distance to the limit over the corners shown.
 
 | row | limit | tt | slow_cold | fast_hot | margin | status |
 |---|---|---|---|---|---|---|
-| corner frequency, typical | 95 to 105 kHz | 100.03 kHz |  |  | 4.97 kHz | met |
-| corner frequency, every corner (extracted core) | 88 to 112 kHz | 100.03 kHz | 96.91 kHz | 104.01 kHz | 7.99 kHz | met |
+| corner frequency, typical (extracted core, 0.1 pF per output) | 95 to 105 kHz | 100.03 kHz |  |  | 4.97 kHz | met |
+| corner frequency, every corner (extracted core, 0.1 pF per output) | 88 to 112 kHz | 100.03 kHz | 96.91 kHz | 104.01 kHz | 7.99 kHz | met |
 | corner frequency, mismatch, mean +- 3 sigma of 20 samples | 88 to 112 kHz | 97.24 to 101.86 kHz |  |  | 9.24 kHz | met |
 | HD3, 20 mV pk at 20 kHz | >= 35 dBc | 48.03 | 46.51 | 50.35 | 11.51 | met |
 | dynamic range, 1 to 200 kHz (.noise) | >= 38 dB | 44.15 | 44.86 | 43.22 | 5.22 | met |

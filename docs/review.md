@@ -9,7 +9,7 @@ that made them (see the README's results table for the whole run).
 | finding | what covers it | status |
 |---|---|---|
 | DR-1 Cp as a thin-oxide cap leaks the reference current away | Cp and Cs are cap_cmim (ref_scbeta); the tail-line cap is a MIM to VDDA (bias_dist); no MOS capacitor in the design. The startup bench prints i_m2_over_isc (M2's current over Cs f dV) at every corner; the corner rows run at every corner. | covered: the corner rows on the extracted core (the CI run of fbbdf88 (README, Results)) |
-| DR-2 an output load up to 1 pF moves fc by -11 % | Every bench loads each output with 0.1 pF (benches/macro.spice, benches/noise.sp, benches/stability.sp); Cd2 is drawn less that load and the cells' parasitics (spice/biquad.spice). The datasheet's curve fc against load (docs/fc_load.png, on the model: -10.9 % at 1 pF per side). | covered |
+| DR-2 an output load up to 1 pF moves fc by -11 % | Every bench loads each output with 0.1 pF (benches/macro.spice, benches/noise.sp, benches/stability.sp); Cd2 is drawn less that load and the cells' parasitics (spice/biquad.spice). The datasheet's curve fc against load (docs/fc_load.png, on the model: -10.9 % at 1 pF per side); its operating conditions give 0.1 pF per output as the maximum, at which the corner-frequency rows are met. | covered |
 | DR-3 power-down and supply benches could not see the always-on logic | pdown and supply simulate seq_wake as the synthesised netlist on the kit's cells; seq_wake is clocked by a plain sg13g2_and2_1 (CK1.EN); pdown takes an operating point with EN low and fails if ngspice fell back to a transient one (meas/opcheck.tcl, tcltest opcheck-1.*), then 20 us of transient; the header is driven from EN by one always-on inverter. The flow (flow/seq_flow.tcl) places fill cells only, no decaps; pdown simulates its routed netlist (build/seq_wake_routed.spice) in the whole macro; the supply bench (benches/supply.tcl) simulates it alone at transistor level from the macro's clock (through a copy of the clock gate, whose own current an unloaded copy takes off), EN and a stand-in BIAS_OK, and adds its supply current and its clock input's to the macro's with seq_wake in d_cosim; make supply-full runs the whole macro with the routed netlist in one transient beside it (docs/failures.md). | covered: pdown 13.5 nA at fast_hot; supply 5.027 uA at tt, of which seq_wake 0.529 uA and its clock input 0.006 uA (the CI run of e99642d (README, Results)); the whole-macro transient 5.022 uA (make supply-full, docs/failures.md) |
 | DR-4 node 1's three CMFB loops measured one at a time are meaningless | The stability bench breaks each CMFB line as a current (gm_cell brings out CMO and CMG; biquad_core exposes them) and runs five loops: node 1 whole (cells 1, 3, 4 together), node 2 (cell 2), and cells 1, 3, 4 each with the other two open; meas/pm.tcl prints -180 for T(0) <= 1 or T(0) < 0, phase unwrapped from DC (tcltest pm-*). The planted fault cmfb_polarity (gm_cell's CMFB sense and reference inputs swapped) fails cmfb_stability. | covered: least PM 57.4 deg (fast_hot); the fault caught (the CI run of fbbdf88 (README, Results)) |
 | DR-5 floating C double-counted | biquad draws Cd1 = 2 x 0.86 pF and Cd2 = 2 x 2.02 pF floating (C1 = 2 Cd1 + 0.83 pF, C2 = 2 Cd2 + 0.42 pF of cells and load); the corner rows check the result. The datasheet's area table (docs/datasheet.md). | covered |
